@@ -1,0 +1,58 @@
+# pencillayout build and sign-off
+SHELL := /bin/bash
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+CELLS := $(basename $(notdir $(wildcard layout/*.py)))
+SCHEMATICS := $(basename $(notdir $(wildcard xschem/*.sch)))
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
+LIBRARY := $(wildcard pencillayout/*.py pencillayout/*/*.py)
+
+.PHONY: all layouts netlists check test rings signoff clean
+
+all: layouts netlists
+
+layouts: $(GDS)
+
+netlists: $(NETLISTS)
+
+$(BUILD)/gds/%.gds: layout/%.py $(LIBRARY)
+	klayout -zz -r $<
+
+# xschem wants a writable ~/.xschem, so give it a scratch HOME of its own
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/netlist) -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+check: all
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== tests/misses"; cat tests/misses; \
+	exit $$status
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# the ring check stands in for LVS on the lone guard rings
+rings: layouts
+	$(PYTHON) -m pencillayout.checks.rings $(filter $(BUILD)/gds/guard_ring_%,$(GDS))
+
+signoff: all
+	signoff run signoff/primitives.toml 2>&1 | tee $(BUILD)/signoff-primitives.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $(BUILD)/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Measurement code that the benches call."""

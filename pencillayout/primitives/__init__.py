@@ -1,0 +1,1 @@
+"""Parameterised primitives, one module each."""

@@ -1,0 +1,65 @@
+"""Substrate guard ring."""
+
+import klayout.db as db
+
+from pencillayout import draw, tech
+
+# Activ width of the ring: one contact with 140 nm of Activ either side
+RING_WIDTH = 440
+# Contacts along the sides stop this far short of the inner corner, so that
+# they keep Cnt.b to the corner contact
+CORNER_MARGIN = 60
+MIN_INNER = 2000
+MAX_INNER = 500000
+
+
+def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH):
+    """Draw a closed ptap ring around the box `inner` (nm) and return its outer box.
+
+    The ring is Activ under pSD with a row of contacts along all four sides
+    and Metal1 over its whole length, labelled with `port`.
+    """
+    if inner.width() < MIN_INNER or inner.height() < MIN_INNER:
+        raise ValueError(f"guard ring inner size must be at least {MIN_INNER} nm a side, "
+                         f"got {inner.width()} x {inner.height()}")
+    if inner.width() > MAX_INNER or inner.height() > MAX_INNER:
+        raise ValueError(f"guard ring inner size must be at most {MAX_INNER} nm a side, "
+                         f"got {inner.width()} x {inner.height()}")
+    outer = inner.enlarged(ring_width, ring_width)
+    left, bottom, right, top = outer.left, outer.bottom, outer.right, outer.top
+    sides = [
+        db.Box(left, bottom, right, inner.bottom),
+        db.Box(left, inner.top, right, top),
+        db.Box(left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, right, inner.top),
+    ]
+
+    # Activ and Metal1 on every side
+    for side in sides:
+        for spec in (tech.ACTIV, tech.METAL1):
+            draw.box(cell, spec, side.left, side.bottom, side.right, side.top)
+
+    # pSD over the ring, with the NPN tie enclosure on both edges
+    enclose = tech.NPN_TIE_PSD_ENCLOSE
+    implant = db.Region(outer.enlarged(enclose, enclose)) - db.Region(inner.enlarged(-enclose, -enclose))
+    cell.shapes(draw.layer(cell.layout(), tech.PSD)).insert(implant)
+
+    # Contacts along the full length, corners included
+    half = ring_width // 2
+    cut = tech.CONT_SIZE // 2
+    inset = half - cut
+    draw.contacts(cell, tech.CONT, left + inset, bottom + inset, right - inset, bottom + half + cut)
+    draw.contacts(cell, tech.CONT, left + inset, top - half - cut, right - inset, top - inset)
+    for x_centre in (left + half, right - half):
+        draw.contacts(cell, tech.CONT, x_centre - cut, inner.bottom + CORNER_MARGIN,
+                      x_centre + cut, inner.top - CORNER_MARGIN)
+
+    draw.label(cell, "Metal1", port, left + half, (bottom + top) // 2)
+    return outer
+
+
+def guard_ring(layout, name, inner_width, inner_height):
+    """A lone guard ring cell with an empty inside of the given size in nm."""
+    cell = layout.create_cell(name)
+    add_ring(cell, db.Box(0, 0, int(inner_width), int(inner_height)))
+    return cell

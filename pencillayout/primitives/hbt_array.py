@@ -1,0 +1,135 @@
+"""Ballasted npn13G2 arrays."""
+
+import klayout.db as db
+
+from pencillayout import draw, leaves, tech
+from pencillayout.primitives import guard_ring
+
+# Finger pitch: the npn13G2 substrate ties (6.3 um across) abut, which
+# npnG2.f allows
+FINGER_PITCH = 6300
+
+# npn13G2 PCell terminals, relative to the emitter centre
+COLLECTOR_STRIP = (-975, 1010, 975, 1250)
+BASE_STRIP = (-975, -1260, 975, -1020)
+EMITTER_PAD_BOTTOM = -785
+TIE_BOTTOM = -3330
+
+# rppd PCell: contact heads extend 430 nm past the body, Metal1 on the outer 300 nm
+RPPD_HEAD = 430
+RPPD_HEAD_METAL = 300
+RPPD_EXTBLOCK = 610
+
+# Emitter straps and fan-in tracks on Metal2
+STRAP_WIDTH = 500
+TRACK_PITCH = 900
+# Ballast strips: 1 um of space between neighbours, dummies included
+BALLAST_SPACE = 1000
+# Space from the array contents to the inner edge of the ring
+RING_CLEARANCE = 800
+
+FINGERS = (2, 16)
+BALLAST_WIDTH = (tech.RPPD_MIN_WIDTH, 5000)
+BALLAST_LENGTH = (500, 50000)
+
+
+def _check(name, value, bounds):
+    low, high = bounds
+    if not low <= value <= high:
+        raise ValueError(f"{name} must be {low} to {high}, got {value}")
+
+
+def ballast_ohm(width, length, sheet=260.0, head=70e-6):
+    """rppd resistance for a strip of width and length in nm, as the kit's model reckons it."""
+    width_m = width * 1e-9
+    return head / width_m + sheet * length * 1e-9 / (width_m + 6e-9)
+
+
+def _fan_tracks(fingers, track_top):
+    """Metal2 track height for each finger; outer fingers run lowest so no strap crosses."""
+    half = fingers // 2
+    tracks = []
+    for index in range(fingers):
+        depth = min(index, fingers - 1 - index)
+        tracks.append(track_top - max(half - 1 - depth, 0) * TRACK_PITCH)
+    return tracks
+
+
+def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660):
+    """npn13G2 fingers in a row with one rppd ballast in each emitter.
+
+    Ports: C and B (common collector and base), E (the far ends of the
+    ballasts), SUB (the guard ring, also the tie of the dummy strips).
+    """
+    _check("fingers", fingers, FINGERS)
+    _check("ballast_width", ballast_width, BALLAST_WIDTH)
+    _check("ballast_length", ballast_length, BALLAST_LENGTH)
+
+    cell = layout.create_cell(name)
+    device = leaves.npn13g2(layout)
+    strip = leaves.rppd(layout, ballast_width, ballast_length)
+
+    # place the fingers
+    device_x = [index * FINGER_PITCH for index in range(fingers)]
+    for x in device_x:
+        leaves.place(cell, device, x, 0)
+
+    # join collectors and bases along the row
+    left, right = device_x[0], device_x[-1]
+    draw.box(cell, tech.METAL1, left + COLLECTOR_STRIP[0], COLLECTOR_STRIP[1],
+             right + COLLECTOR_STRIP[2], COLLECTOR_STRIP[3])
+    draw.box(cell, tech.METAL1, left + BASE_STRIP[0], BASE_STRIP[1],
+             right + BASE_STRIP[2], BASE_STRIP[3])
+
+    # place ballasts and dummies under the row, centred
+    centre = (left + right) // 2
+    pitch = ballast_width + BALLAST_SPACE
+    tracks = _fan_tracks(fingers, TIE_BOTTOM - 400)
+    lowest = min(tracks) - STRAP_WIDTH // 2
+    body_top = tech.snap(lowest - 700 - RPPD_HEAD)
+    body_bottom = body_top - ballast_length
+    strip_x = [tech.snap(centre + (index - (fingers - 1) / 2) * pitch)
+               for index in range(-1, fingers + 1)]
+    for x in strip_x:
+        leaves.place(cell, strip, x - ballast_width // 2, body_bottom)
+    active_x = strip_x[1:-1]
+
+    # strap each emitter to its ballast through its fan-in track
+    half = STRAP_WIDTH // 2
+    head_top = body_top + RPPD_HEAD
+    head_bottom = head_top - RPPD_HEAD_METAL
+    for index, (x_device, x_strip, y_track) in enumerate(zip(device_x, active_x, tracks)):
+        draw.box(cell, tech.METAL2, x_device - half, y_track - half, x_device + half,
+                 EMITTER_PAD_BOTTOM + 100)
+        draw.label(cell, "Metal2", f"EF{index}", x_device, y_track)
+        draw.box(cell, tech.METAL2, min(x_device, x_strip) - half, y_track - half,
+                 max(x_device, x_strip) + half, y_track + half)
+        draw.box(cell, tech.METAL2, x_strip - half, head_bottom, x_strip + half, y_track + half)
+        draw.via_stack(cell, x_strip - ballast_width // 2 + 20, head_bottom,
+                       x_strip + ballast_width // 2 - 20, head_top)
+
+    # join the far ends of the ballasts into E
+    foot_top = body_bottom - RPPD_HEAD + RPPD_HEAD_METAL
+    foot_bottom = body_bottom - RPPD_HEAD
+    bar_bottom = foot_bottom - 400
+    draw.box(cell, tech.METAL1, active_x[0] - ballast_width // 2 + 20, bar_bottom,
+             active_x[-1] + ballast_width // 2 - 20, foot_top)
+
+    # ring around everything drawn so far
+    contents = cell.bbox()
+    inner = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = db.Box(tech.snap(inner.left), tech.snap(inner.bottom),
+                   tech.snap(inner.right), tech.snap(inner.top))
+    outer = guard_ring.add_ring(cell, inner)
+
+    # tie both heads of each dummy to the ring
+    for x_dummy, ring_edge in ((strip_x[0], outer.left + 100), (strip_x[-1], outer.right - 100)):
+        near = x_dummy - ballast_width // 2 + 20 if ring_edge < x_dummy else x_dummy + ballast_width // 2 - 20
+        for low, high in ((foot_bottom, foot_top), (head_bottom, head_top)):
+            draw.box(cell, tech.METAL1, min(near, ring_edge), low, max(near, ring_edge), high)
+
+    # port labels
+    draw.label(cell, "Metal1", "C", centre, (COLLECTOR_STRIP[1] + COLLECTOR_STRIP[3]) // 2)
+    draw.label(cell, "Metal1", "B", centre, (BASE_STRIP[1] + BASE_STRIP[3]) // 2)
+    draw.label(cell, "Metal1", "E", centre, (bar_bottom + foot_top) // 2)
+    return cell

@@ -1,0 +1,65 @@
+"""Primitive generators and their bounds."""
+
+import os
+import subprocess
+
+import pytest
+
+from pencillayout.primitives import hbt_array
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+
+
+@pytest.fixture(scope="module")
+def verdicts():
+    print("generating primitives at their bounds under klayout")
+    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
+    result = subprocess.run(["klayout", "-zz", "-r", "tests/cases/limits.py"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        verdict, rest = line.split(" ", 1)
+        name, message = rest.split(": ", 1)
+        found[name] = (verdict, message)
+    return found
+
+
+@pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
+                                  "ring_2000", "ring_500000"])
+def test_bound_is_accepted(verdicts, name):
+    print("at the bound", name, verdicts[name])
+    assert verdicts[name][0] == "ACCEPT"
+
+
+@pytest.mark.parametrize("name, parameter", [
+    ("eb_fingers_1", "fingers"), ("eb_fingers_17", "fingers"),
+    ("eb_width_495", "ballast_width"), ("eb_width_5005", "ballast_width"),
+    ("eb_length_495", "ballast_length"), ("eb_length_50005", "ballast_length"),
+    ("ring_1995", "inner size"), ("ring_500005", "inner size")])
+def test_past_the_bound_is_rejected(verdicts, name, parameter):
+    print("past the bound", name, verdicts[name])
+    verdict, message = verdicts[name]
+    assert verdict == "REJECT"
+    assert parameter in message
+
+
+def test_ballast_against_kit():
+    # the kit's rppd PCell labels a 1 um by 1.66 um strip as 499.026 ohm
+    print("ballast resistance of the default strip")
+    assert hbt_array.ballast_ohm(1000, 1660) == pytest.approx(499.026, abs=0.01)
+
+
+def test_ballast_drop():
+    # 0.5 mA a finger must drop well over the 150 mV that the array needs
+    drop = 0.5e-3 * hbt_array.ballast_ohm(1000, 1660)
+    print(f"ballast drop {drop * 1000:.1f} mV")
+    assert 0.24 < drop < 0.26
+
+
+def test_leaves_need_the_kit():
+    print("kit PCells outside klayout")
+    from pencillayout import leaves
+    with pytest.raises(leaves.KitError):
+        leaves.new_layout()
