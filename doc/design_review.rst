@@ -85,3 +85,31 @@ row until the part that settles it is built.
   ``unbuilt:bench:vce``.
 * The area of the dummy rings around the capacitor banks, which counts
   against the 60,000 um2 area row. Tracked by ``unbuilt:cell:cap_bank``.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan and the specification raised three more cases.
+Nothing was simulated for them, and the parts they concern are not built yet,
+so each is a rule that the part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 16
+
+   * - case
+     - failing case
+     - rule for the part
+     - tracked by
+   * - 1
+     - A transient has no device noise, so the conformance bench cannot see a chain that limits on its own noise. Five 10 dB stages with -58 dBm of input-referred noise put about 89 mV rms at the last tap against a limit near 17 mV (a third of 2 VT), and the simulated range would still read above 40 dB.
+     - An own binding row limits the integrated noise at the last tap to a third of the rectifier knee, from a noise analysis of the extracted detector at every corner and temperature.
+     - ``unbuilt:cell:logdet``
+   * - 2
+     - The trim bench calibrates at its corner's own supply, so a slope or intercept that moves with VCC is trimmed out. A part whose mirrors lose 4% of tap current from 1.5 V to 1.35 V, trimmed at 1.5 V and used at 1.35 V, has a slope 4% low, but the slow-corner run reads nearly zero.
+     - Every trim run simulates the calibration levels and the 27 C intercept reference at 1.5 V, and measures slope and intercept at the corner's supply with the codes so picked.
+     - ``unbuilt:trim:slope_and_intercept``
+   * - 3
+     - The plan gives no target intercept, so no row sees whether the intercept trim works. A reversed intercept code table doubles a 3 dB error, and ``intercept_drift`` cancels it because both of its intercepts use the same codes. The planned reversed-table fault fails only the slope row.
+     - The design states a target intercept. The trim bench prints the trimmed 27 C intercept less that target, an own row limits it to the resolution of the trim, and a second planted fault reverses the intercept code table.
+     - ``unbuilt:trim:slope_and_intercept``, ``unbuilt:fault:trim_table_reversed``
