@@ -36,7 +36,24 @@ The layout scripts run as `klayout -zz -r layout/CELL.py` with `KLAYOUT_PATH` at
 
 In the arrays the emitter of finger k is labelled `EFk` on Metal2, so that a bench can probe each finger on the extracted netlist.
 
-The ballast is 499 ohm at the typical sheet resistance (the kit's PCell gives the same value), which drops 250 mV at 0.5 mA a finger. A drop of about 150 mV is the least that keeps the worst finger within 10% of the mean over mismatch at 85 C, so the ballast leaves room for the slow resistor corner and for self-heating.
+The ballast is 499 ohm at the typical sheet resistance (the kit's PCell gives the same value), which drops 250 mV at 0.5 mA a finger. A schematic-level run made while planning put the least drop for the `ballast_share` row (worst finger at most 10% above the mean, mean plus 3 sigma of 20 mismatch samples at 85 C) near 150 mV, so the ballast leaves room for the slow resistor corner and for self-heating.
+
+## Figures
+
+These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone, on 2026-12-20. Areas and wiring capacitance are Magic's, from the extracted netlists.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| `guard_ring_s` | 127.24 | 0 |
+| `guard_ring_m` | 452.84 | 0 |
+| `guard_ring_l` | 1291.2 | 0 |
+| `hbt_array_eb_x2` | 226.45 | 5.64 |
+| `hbt_array_eb_x4` | 431.76 | 12.21 |
+| `hbt_array_eb_x8` | 910.41 | 29.43 |
+
+The `ballast_share` row reads 3.88% (mean plus 3 sigma of the worst finger over 20 mismatch samples, typical corner, 85 C) on the extracted `hbt_array_eb_x4`, against a limit of 10%. With one ballast shorted in schematic and layout (the `shorted_ballast_design` fault) the same bench reads 198%.
+
+The lone guard rings are not through LVS, because `signoff` refuses a schematic with no device. The ring check stands in for them, and `signoff/pending` holds the row.
 
 ## Layout of the repository
 
