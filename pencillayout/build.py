@@ -2,7 +2,7 @@
 
 import os
 
-BUILD = os.environ.get("PENCILLAYOUT_BUILD", "build")
+BUILD = "build"
 
 
 def write(cell, folder="gds"):

@@ -58,7 +58,3 @@ def label(cell, metal, text, x, y):
     index = cell.layout().layer(layer_number, tech.LABEL_DATATYPE)
     cell.shapes(index).insert(db.Text(text, db.Trans(int(x), int(y))))
 
-
-def bbox_um(cell):
-    bbox = cell.bbox()
-    return bbox.width() / 1000.0, bbox.height() / 1000.0

@@ -18,7 +18,6 @@ TIE_BOTTOM = -3330
 # rppd PCell: contact heads extend 430 nm past the body, Metal1 on the outer 300 nm
 RPPD_HEAD = 430
 RPPD_HEAD_METAL = 300
-RPPD_EXTBLOCK = 610
 
 # Emitter straps and fan-in tracks on Metal2
 STRAP_WIDTH = 500
