@@ -23,8 +23,10 @@ layouts: $(GDS)
 
 netlists: $(NETLISTS)
 
+# the kit's PCell library writes a fixed file name in TMPDIR, so give each run its own
 $(BUILD)/gds/%.gds: layout/%.py $(LIBRARY)
-	klayout -zz -r $<
+	@mkdir -p $(BUILD)/tmp/$*
+	TMPDIR=$(abspath $(BUILD)/tmp/$*) klayout -zz -r $<
 
 # xschem wants a writable ~/.xschem, so give it a scratch HOME of its own
 $(BUILD)/netlist/%.spice: xschem/%.sch

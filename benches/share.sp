@@ -1,11 +1,10 @@
 * ballast share of hbt_array_eb_x4
 
-* collector held 1.2 V above the common emitter, 0.5 mA a finger
+* collector 0.3 V below the supply, 0.5 mA a finger
 XDUT C B E SUB hbt_array_eb_x4
+VC C 0 {vdd-0.3}
 VB B 0 1.0
 IE E 0 2m
-EC C X E 0 1
-VX X 0 1.2
 VSUB SUB 0 0
 
 .control
