@@ -36,11 +36,13 @@ The layout scripts run as `klayout -zz -r layout/CELL.py` with `KLAYOUT_PATH` at
 
 In the arrays the emitter of finger k is labelled `EFk` on Metal2, so that a bench can probe each finger on the extracted netlist.
 
-The ballast is 499 ohm at the typical sheet resistance (the kit's PCell gives the same value), which drops 250 mV at 0.5 mA a finger. A schematic-level run made while planning put the least drop for the `ballast_share` row (worst finger at most 10% above the mean, mean plus 3 sigma of 20 mismatch samples at 85 C) near 150 mV, so the ballast leaves room for the slow resistor corner and for self-heating.
+The ballast is 499 ohm at the typical sheet resistance (the kit's PCell gives the same value), which drops 250 mV at 0.5 mA a finger. A schematic-level run made while planning put the least drop for the `ballast_share` row near 150 mV, so the ballast leaves room for the fast corner's low sheet resistance and for self-heating.
+
+The `ballast_share` row holds the worst finger at most 10% above the mean, as mean plus 3 sigma of 20 mismatch samples at 85 C, at the typical, slow and fast corners. Its bench (`benches/share.sp`) draws 0.5 mA a finger from the common emitter with the base at 1.0 V and the collector at `{vdd-0.3}`, so the collector sits 0.3 V below the corner's supply (1.05 V, 1.2 V and 1.35 V).
 
 ## Figures
 
-These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone, on 2026-12-20. Areas and wiring capacitance are Magic's, from the extracted netlists.
+These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of commit 7eba9e9, on 2026-12-20. Areas and wiring capacitance are Magic's, from the extracted netlists.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
@@ -51,7 +53,15 @@ These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` o
 | `hbt_array_eb_x4` | 431.76 | 12.21 |
 | `hbt_array_eb_x8` | 910.41 | 29.43 |
 
-The `ballast_share` row reads 3.88% (mean plus 3 sigma of the worst finger over 20 mismatch samples, typical corner, 85 C) on the extracted `hbt_array_eb_x4`, against a limit of 10%. With one ballast shorted in schematic and layout (the `shorted_ballast_design` fault) the same bench reads 198%.
+The `ballast_share` row on the extracted `hbt_array_eb_x4` (limit 10%):
+
+| corner | supply | collector | worst finger above the mean |
+|---|---|---|---|
+| tt | 1.5 V | 1.2 V | 3.87% |
+| slow | 1.35 V | 1.05 V | 3.90% |
+| fast | 1.65 V | 1.35 V | 3.83% |
+
+With one ballast shorted in schematic and layout (the `shorted_ballast_design` fault) the same bench reads 198% at the fast corner.
 
 The lone guard rings are not through LVS, because `signoff` refuses a schematic with no device. The ring check stands in for them, and `signoff/pending` holds the row.
 
