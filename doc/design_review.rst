@@ -86,8 +86,8 @@ row until the part that settles it is built.
 * The area of the dummy rings around the capacitor banks, which counts
   against the 60,000 um2 area row. Tracked by ``unbuilt:cell:cap_bank``.
 
-Cases from the second review
-----------------------------
+Cases from the second reading
+-----------------------------
 
 A second reading of the plan and the specification raised three more cases.
 Nothing was simulated for them, and the parts they concern are not built yet,
@@ -103,7 +103,7 @@ so each is a rule that the part must follow when it is built.
      - tracked by
    * - 1
      - A transient has no device noise, so the conformance bench cannot see a chain that limits on its own noise. Five 10 dB stages with -58 dBm of input-referred noise put about 89 mV rms at the last tap against a limit near 17 mV (a third of 2 VT), and the simulated range would still read above 40 dB.
-     - An own binding row limits the integrated noise at the last tap to a third of the rectifier knee, from a noise analysis of the extracted detector at every corner and temperature.
+     - The review of the detector change (R2-2) replaced this rule, because noise runs of the neutralised chain put 78 to 85 mV rms at the last tap and meeting a third of the knee would cost 14 to 16 dB of gain. The own binding row ``range_1ghz_noise`` runs the conformance bench with the chain's input-referred noise, from a noise analysis of the extracted detector, injected at RFIN, and holds the range at 40 dB at every corner and temperature.
      - ``unbuilt:cell:logdet``
    * - 2
      - The trim bench calibrates at its corner's own supply, so a slope or intercept that moves with VCC is trimmed out. A part whose mirrors lose 4% of tap current from 1.5 V to 1.35 V, trimmed at 1.5 V and used at 1.35 V, has a slope 4% low, but the slow-corner run reads nearly zero.
