@@ -48,9 +48,11 @@ check: all
 test:
 	$(PYTHON) -m pytest -v tests
 
-# the ring check stands in for LVS on the lone guard rings
+# Every HBT cell must hold npn13G2 devices, each in its ring. On the lone
+# guard rings the ring check stands in for LVS.
 rings: layouts
-	$(PYTHON) -m pencillayout.checks.rings $(filter $(BUILD)/gds/guard_ring_%,$(GDS))
+	$(PYTHON) -m pencillayout.checks.rings $(filter $(BUILD)/gds/guard_ring_%,$(GDS)) \
+	  --hbt $(filter $(BUILD)/gds/hbt_%,$(GDS))
 
 signoff: all
 	signoff run signoff/primitives.toml 2>&1 | tee $(BUILD)/signoff-primitives.txt; \

@@ -27,7 +27,8 @@ def verdicts():
 
 
 @pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
-                                  "ring_2000", "ring_500000"])
+                                  "bb_fingers_16", "bb_length_50000", "cc_fingers_4", "cc_ratio_24",
+                                  "cn_units_1", "cn_units_24", "ring_2000", "ring_500000"])
 def test_bound_is_accepted(verdicts, name):
     print("at the bound", name, verdicts[name])
     assert verdicts[name][0] == "ACCEPT"
@@ -37,6 +38,11 @@ def test_bound_is_accepted(verdicts, name):
     ("eb_fingers_1", "fingers"), ("eb_fingers_17", "fingers"),
     ("eb_width_495", "ballast_width"), ("eb_width_5005", "ballast_width"),
     ("eb_length_495", "ballast_length"), ("eb_length_50005", "ballast_length"),
+    ("bb_fingers_1", "fingers"), ("bb_fingers_17", "fingers"), ("bb_width_495", "ballast_width"),
+    ("bb_length_50005", "ballast_length"), ("cc_fingers_3", "fingers must be one of 1, 2, 4"),
+    ("cc_ratio_2", "ratio must be one of 1, 8, 24"), ("cc_ratio_8_fingers_2", "fingers must be 1"),
+    ("cn_units_0", "units must be 1 to 24"), ("cn_units_25", "units must be 1 to 24"),
+    ("cn_units_odd_two_rows", "units must be a multiple of 2"),
     ("ring_1995", "inner size"), ("ring_500005", "inner size")])
 def test_past_the_bound_is_rejected(verdicts, name, parameter):
     print("past the bound", name, verdicts[name])

@@ -1,15 +1,20 @@
 """Guard ring check tests."""
 
+import glob
 import os
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from pencillayout.checks import rings
 
 TESTS = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(TESTS)
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.insert(0, os.path.join(TESTS, "cases"))
 
 import ring_cases  # noqa: E402
@@ -133,3 +138,290 @@ def test_bad_file_fails_in_either_order(cases, bad):
 def test_wide_cut_beside_good_ring(cases):
     print("good ring beside a ring cut 2 um wide")
     assert rings.main([cases["wide_cut_beside_good"]]) != 0
+
+
+def lines_with(text, part):
+    return [line for line in text.splitlines() if part in line]
+
+
+# npn13G2 cases: name, exit status with --hbt, devices, passing devices and lines expected on stdout
+NPN_CASES = [
+    ("npn_array_ring", 0, 3, 3, [
+        "npn_array_ring: ring 1 inner 20.900 x 8.710 um: pass",
+        "npn_array_ring: npn13G2 at (0.000, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+        "npn_array_ring: npn13G2 at (6.300, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+        "npn_array_ring: npn13G2 at (12.600, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_array_no_ring", 1, 3, 0, [
+        "npn_array_no_ring: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)",
+        "npn_array_no_ring: npn13G2 at (6.300, 0.000) um: fail (no ring, only its own tie)",
+        "npn_array_no_ring: npn13G2 at (12.600, 0.000) um: fail (no ring, only its own tie)",
+    ]),
+    ("npn_lone_tie", 1, 1, 0, ["npn_lone_tie: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)"]),
+    ("npn_lone_tie_dressed", 1, 1, 0, [
+        "npn_lone_tie_dressed: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)",
+    ]),
+    ("npn_ring_inside_trans", 1, 1, 0, [
+        "npn_ring_inside_trans: ring 1 inner 2.200 x 2.400 um: pass",
+        "npn_ring_inside_trans: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)",
+    ]),
+    ("npn_lone_ring", 0, 1, 1, [
+        "npn_lone_ring: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_ring_open", 1, 1, 0, [
+        "npn_ring_open: npn13G2 at (0.000, 0.000) um: ring outer 9.180 x 9.590 um: "
+        "fail (ring open, the ptap has a gap)",
+    ]),
+    ("npn_ring_over", 1, 1, 0, [
+        "npn_ring_over: npn13G2 at (0.000, 0.000) um: ring inner 39.110 x 39.110 um, 20.005 um away: "
+        "fail (over 20 um from the device)",
+    ]),
+    ("npn_ring_under", 0, 1, 1, [
+        "npn_ring_under: npn13G2 at (0.000, 0.000) um: ring inner 39.100 x 39.100 um, 20.000 um away: pass",
+    ]),
+    ("npn_ring_no_contacts", 1, 1, 0, [
+        "npn_ring_no_contacts: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: "
+        "fail (ring: no contact on the ring)",
+    ]),
+    ("npn_pair_ringed_left", 1, 2, 1, [
+        "npn_pair_ringed_left: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass",
+        "npn_pair_ringed_left: npn13G2 at (30.000, 0.000) um: fail (no ring, only its own tie)",
+    ]),
+    ("npn_pair_ringed_right", 1, 2, 1, [
+        "npn_pair_ringed_right: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)",
+        "npn_pair_ringed_right: npn13G2 at (30.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_nested_bare_inner", 1, 1, 0, [
+        "npn_nested_bare_inner: ring 1 inner 13.180 x 13.590 um: pass",
+        "npn_nested_bare_inner: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: "
+        "fail (ring: no contact on the ring)",
+    ]),
+    ("npn_nested_bare_outer", 1, 1, 1, [
+        "npn_nested_bare_outer: ring 1 inner 13.180 x 13.590 um: fail (no contact on the ring)",
+        "npn_nested_bare_outer: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_two_emitters_ring", 0, 1, 1, [
+        "npn_two_emitters_ring: npn13G2 with 2 emitters at (0.925, 0.000) um: "
+        "ring inner 10.150 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_rows_overlapping", 0, 2, 2, [
+        "npn_rows_overlapping: ring 1 inner 8.300 x 14.520 um: pass",
+    ]),
+    ("window_alone", 1, 1, 0, ["window_alone: npn13G2 at (0.000, 0.000) um: fail (no ptap ring or tie around it)"]),
+    ("windows_in_trans", 1, 1, 0, [
+        "windows_in_trans: npn13G2 with 2 emitters at (0.000, 0.000) um: fail (no ptap ring or tie around it)",
+    ]),
+]
+
+
+@pytest.fixture(scope="module")
+def npn_cases(tmp_path_factory):
+    """Every case, the npn13G2 ones drawn by klayout with the kit's PCells."""
+    folder = tmp_path_factory.mktemp("npn_cases")
+    private = folder / "tmp"
+    private.mkdir()
+    env = dict(os.environ, TMPDIR=str(private),
+               KLAYOUT_PATH=os.environ.get("KLAYOUT_PATH", KIT_KLAYOUT))
+    command = ["klayout", "-zz", "-r", os.path.join(TESTS, "cases", "ring_cases.py"),
+               "-rd", f"folder={folder}"]
+    result = subprocess.run(command, cwd=REPO, env=env, capture_output=True, text=True, timeout=300)
+    print(f"klayout wrote the npn13G2 cases into {folder}: exit {result.returncode}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    paths = {name: str(folder / f"{name}.gds") for name, *_ in NPN_CASES}
+    for name in ("ring_good", "garbled", "empty", "npn_ring_collector_over"):
+        paths[name] = str(folder / f"{name}.gds")
+    missing = [name for name, path in paths.items() if not os.path.isfile(path)]
+    assert not missing, f"klayout wrote no {', '.join(missing)}\n{result.stdout}{result.stderr}"
+    return paths
+
+
+@pytest.mark.parametrize("name, status, count, passing, expected", NPN_CASES,
+                         ids=[case[0] for case in NPN_CASES])
+def test_npn_case(npn_cases, capsys, name, status, count, passing, expected):
+    result = rings.main(["--hbt", npn_cases[name]])
+    output = capsys.readouterr()
+    print(f"{name}: main returned {result}, expected {status}")
+    print(output.out)
+    assert result == status
+    assert len(lines_with(output.out, ": npn13G2 ")) == count
+    assert len([line for line in lines_with(output.out, ": npn13G2 ") if line.endswith(": pass")]) == passing
+    for line in expected:
+        assert line in output.out.splitlines()
+    assert summary(output.out).startswith(f"rings: 1 files, {count} devices,")
+    if status:
+        assert output.err.strip()
+
+
+@pytest.mark.parametrize("name, status, count, passing, expected", NPN_CASES,
+                         ids=[case[0] for case in NPN_CASES])
+def test_npn_devices_counted(npn_cases, name, status, count, passing, expected):
+    found_name, devices = rings.check_devices(npn_cases[name])
+    verdicts = [not device.faults() for device in devices]
+    print(f"{found_name}: {len(devices)} devices, passing {verdicts}")
+    assert found_name == name
+    assert len(devices) == count
+    assert sum(verdicts) == passing
+
+
+def test_own_tie_is_never_a_ring(npn_cases):
+    for name in ("npn_lone_tie", "npn_lone_tie_dressed", "npn_array_no_ring"):
+        layout, top = rings.read_top(npn_cases[name])
+        found = rings.find_rings(top)
+        print(f"{name}: {len(found)} rings")
+        assert found == []
+
+
+def test_devices_share_their_ring(npn_cases):
+    _, devices = rings.check_devices(npn_cases["npn_array_ring"])
+    print(f"npn_array_ring: distances {[device.distance for device in devices]} nm")
+    assert [device.distance for device in devices] == [5030, 5030, 5030]
+    assert devices[0].ring is devices[1].ring is devices[2].ring
+    assert devices[0].ring.labels == ["SUB"]
+
+
+@pytest.mark.parametrize("name, distance", [("npn_ring_over", ring_cases.DISTANCE_OVER),
+                                            ("npn_ring_under", ring_cases.DISTANCE_UNDER)])
+def test_distance_measured_exactly(npn_cases, name, distance):
+    _, devices = rings.check_devices(npn_cases[name])
+    print(f"{name}: ring {devices[0].distance} nm away, drawn {distance} nm")
+    assert devices[0].distance == distance
+
+
+def test_devices_judged_without_the_flag(npn_cases, capsys):
+    assert rings.main([npn_cases["npn_array_ring"]]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert len(lines_with(output, ": pass")) == 4
+    assert rings.main([npn_cases["npn_lone_tie_dressed"]]) == 1
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert "fail (no ring, only its own tie)" in output.out
+    assert "no ptap ring in npn_lone_tie_dressed" in output.err
+
+
+def test_collector_past_limit(npn_cases, capsys):
+    result = rings.main(["--hbt", npn_cases["npn_ring_collector_over"]])
+    print(capsys.readouterr().out)
+    print("ring 20.000 um from the emitter window and 20.830 um from the collector Activ: "
+          f"main returned {result}")
+    assert result != 0
+
+
+@pytest.mark.parametrize("name, message", [("ring_good", "no npn13G2 in ring_good"),
+                                           ("empty", "no npn13G2 in empty"),
+                                           ("garbled", "not a readable GDS")])
+def test_hbt_file_without_device_fails(npn_cases, name, message):
+    result = run_module(["--hbt", npn_cases[name]])
+    print(f"--hbt {name}: exit {result.returncode}")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert message in result.stderr
+    assert summary(result.stdout).startswith("rings: 1 files, 0 devices,")
+
+
+def test_hbt_file_missing(tmp_path, capsys):
+    path = str(tmp_path / "absent.gds")
+    assert rings.main(["--hbt", path]) == 1
+    assert f"{path}: no such file" in capsys.readouterr().err
+
+
+def test_unringed_device_fails_in_either_order(npn_cases):
+    good = "npn_lone_ring: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass"
+    bad = "npn_lone_tie: npn13G2 at (0.000, 0.000) um: fail (no ring, only its own tie)"
+    for order in (["npn_lone_ring", "npn_lone_tie"], ["npn_lone_tie", "npn_lone_ring"]):
+        result = run_module(["--hbt", *(npn_cases[name] for name in order)])
+        print(f"{' then '.join(order)}: exit {result.returncode}")
+        assert result.returncode == 1, result.stdout + result.stderr
+        assert good in result.stdout and bad in result.stdout
+        assert summary(result.stdout) == ("rings: 2 files, 2 devices, 1 rings; "
+                                          "failed: 1 files, 1 devices, 0 rings")
+
+
+def test_lone_rings_and_hbt_files_together(npn_cases):
+    result = run_module([npn_cases["ring_good"], "--hbt", npn_cases["npn_array_ring"]])
+    print(f"ring_good, then --hbt npn_array_ring: exit {result.returncode}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert summary(result.stdout) == ("rings: 2 files, 3 devices, 2 rings; "
+                                      "failed: 0 files, 0 devices, 0 rings")
+
+
+@pytest.mark.parametrize("arguments", [["--hbt"], ["--bogus", "a.gds"], ["a.gds", "--hbt"]])
+def test_bad_command_line(capsys, arguments):
+    print(f"arguments {arguments}")
+    assert rings.main(arguments) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+# Window (-35, -450, 35, 450) nm against inner boxes whose nearest side differs
+NEAREST_SIDES = [
+    ("left", (-5000, -9000, 9000, 9000), 5035),
+    ("right", (-9000, -9000, 5000, 9000), 5035),
+    ("bottom", (-9000, -5000, 9000, 9000), 5450),
+    ("top", (-9000, -9000, 9000, 5000), 5450),
+]
+
+
+@pytest.mark.parametrize("side, inner, distance", NEAREST_SIDES, ids=[case[0] for case in NEAREST_SIDES])
+def test_ring_distance_takes_nearest_side(side, inner, distance):
+    found = rings.ring_distance(db.Box(-35, -450, 35, 450), db.Box(*inner))
+    print(f"{side} side nearest: {found} nm")
+    assert found == distance
+
+
+def schematic_count(path):
+    """npn13G2 instances in an xschem schematic; a bus name counts each bit and m= multiplies."""
+    with open(path) as handle:
+        text = handle.read()
+    count = 0
+    for attributes in re.findall(r"^C \{sg13g2_pr/npn13G2\.sym\}[^{\n]*\{([^}]*)\}", text, re.M):
+        name = re.search(r"(?:^|\s)name=\"?([^\s\"]+)", attributes)
+        if name is None:
+            raise ValueError(f"{path}: npn13G2 without a name: {attributes!r}")
+        bits = 1
+        bus = re.search(r"\[(\d+):(\d+)\]", name.group(1))
+        if bus:
+            bits = abs(int(bus.group(1)) - int(bus.group(2))) + 1
+        multiplier = re.search(r"(?:^|\s)m=\"?([^\s\"]+)", attributes)
+        count += bits * (int(multiplier.group(1)) if multiplier else 1)
+    return count
+
+
+@pytest.mark.parametrize("attributes, count", [("name=Q0 model=npn13G2", 1),
+                                               ("name=Q[3:0] model=npn13G2", 4),
+                                               ("name=Q[0:7] m=2", 16),
+                                               ("name=Q1 m=\"3\"", 3)])
+def test_schematic_count(tmp_path, attributes, count):
+    path = tmp_path / "cell.sch"
+    path.write_text("v {xschem version=3.4.5 file_version=1.2}\n"
+                    f"C {{sg13g2_pr/npn13G2.sym}} 0 0 0 0 {{{attributes}}}\n"
+                    "C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=R[3:0] m=1}\n")
+    found = schematic_count(str(path))
+    print(f"{attributes}: {found}")
+    assert found == count
+
+
+@pytest.mark.parametrize("attributes", ["model=npn13G2", "name=Q0 m=many"])
+def test_schematic_count_garbled(tmp_path, attributes):
+    path = tmp_path / "cell.sch"
+    path.write_text(f"C {{sg13g2_pr/npn13G2.sym}} 0 0 0 0 {{{attributes}}}\n")
+    print(f"garbled attributes {attributes}")
+    with pytest.raises(ValueError):
+        schematic_count(str(path))
+
+
+def test_built_cells_match_their_schematics():
+    cells = sorted(glob.glob(os.path.join(REPO, "build", "gds", "hbt_*.gds")))
+    assert cells, "no build/gds/hbt_*.gds, so make layouts must run first"
+    wrong = []
+    for path in cells:
+        name = os.path.splitext(os.path.basename(path))[0]
+        schematic = os.path.join(REPO, "xschem", name + ".sch")
+        if not os.path.isfile(schematic):
+            wrong.append(f"{name}: no schematic xschem/{name}.sch")
+            continue
+        expected = schematic_count(schematic)
+        layout, top = rings.read_top(path)
+        found = len(rings.find_devices(top))
+        print(f"{name}: {found} npn13G2 in the layout, {expected} in the schematic")
+        if found != expected:
+            wrong.append(f"{name}: {found} npn13G2 in the layout, {expected} in the schematic")
+    assert not wrong, "\n".join(wrong)

@@ -16,9 +16,18 @@ MAX_CONTACT_GAP = 1000
 # up to 1000 nm. A ring cut wider than that is not reported as a ring at all.
 OPEN_RING_BRIDGE = 500
 
+# The npn13G2 tie carries no contact, so the guard ring is the device's only
+# substrate contact. SG13G2 Layout Rules, section 7.2 (LU.b) allows at most
+# 20 um from N+ Activ to a pSD substrate tie.
+MAX_RING_DISTANCE = 20000
+
+DEVICE = "npn13G2"
 SIDES = ("bottom", "right", "top", "left")
 
-USAGE = "usage: python3 -m pencillayout.checks.rings GDS [GDS ...]"
+USAGE = """usage: python3 -m pencillayout.checks.rings [GDS ...] [--hbt GDS ...]
+Files before --hbt are lone guard rings and must hold a ptap ring. Files after
+--hbt must hold at least one npn13G2. Every npn13G2 found in any file must sit
+in a good ring within 20 um of its emitter."""
 
 
 class RingError(Exception):
@@ -69,6 +78,72 @@ def _side_list(names):
     if len(names) == 1:
         return f"{names[0]} side"
     return f"{', '.join(names[:-1])} and {names[-1]} sides"
+
+
+@dataclass
+class Device:
+    """An npn13G2 and the ring that serves it. The window box is in um and the distance in nm."""
+
+    window: db.DBox
+    emitters: int = 1
+    tie: bool = False
+    ring: Ring | None = None
+    distance: float | None = None
+
+    @property
+    def centre(self):
+        return self.window.center()
+
+    def describe(self):
+        centre = self.centre
+        where = f"{DEVICE} at ({centre.x:.3f}, {centre.y:.3f}) um"
+        if self.emitters > 1:
+            where = f"{DEVICE} with {self.emitters} emitters at ({centre.x:.3f}, {centre.y:.3f}) um"
+        if self.ring is None:
+            return where
+        if not self.ring.closed:
+            return f"{where}: ring {self.ring.describe()}"
+        return f"{where}: ring {self.ring.describe()}, {self.distance / 1000:.3f} um away"
+
+    def faults(self):
+        if self.ring is None:
+            if self.tie:
+                return ["no ring, only its own tie"]
+            return ["no ptap ring or tie around it"]
+        if not self.ring.closed:
+            return ["ring open, the ptap has a gap"]
+
+        faults = []
+        if self.distance > MAX_RING_DISTANCE:
+            faults.append(f"over {MAX_RING_DISTANCE / 1000:g} um from the device")
+        ring_faults = self.ring.faults()
+        if ring_faults:
+            faults.append("ring: " + ", ".join(ring_faults))
+        return faults
+
+
+@dataclass
+class Report:
+    """What one file holds: its top cell name, rings, devices and file-level faults."""
+
+    name: str
+    rings: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+
+    @property
+    def failed(self):
+        return bool(self.problems) or any(item.faults() for item in self.rings + self.devices)
+
+
+def ring_distance(window, inner):
+    """Distance from a device's box to the nearest side of a ring's inner box.
+
+    The box holds the emitter window and the N+ Activ of the collector
+    contact. Each side is measured from the point of the box farthest from it.
+    """
+    return min(window.right - inner.left, inner.right - window.left,
+               window.top - inner.bottom, inner.top - window.bottom)
 
 
 def _region(top, spec):
@@ -146,10 +221,18 @@ def _longest_gap(outer, inner, contacts):
     return gap, side
 
 
+def _hull(polygon):
+    return db.Polygon(list(polygon.each_point_hull()))
+
+
+def _hole(polygon, index=0):
+    return db.Polygon(list(polygon.each_point_hole(index)))
+
+
 def _closed_ring(polygon, metal, contacts, labels, dbu):
     ring = db.Region(polygon)
     outer = polygon.bbox()
-    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    inner = _hole(polygon).bbox()
     result = Ring(outer.to_dtype(dbu), inner.to_dtype(dbu))
     result.rectangular = (ring ^ (db.Region(outer) - db.Region(inner))).is_empty()
 
@@ -186,8 +269,44 @@ def _open_rings(ptap, dbu):
     return found
 
 
-def find_rings(top):
-    """Every ptap ring under the cell `top`, closed or open, bottom left first."""
+def _window_groups(top):
+    """Devices as (emitter windows, TRANS) pairs, grouped by the merged TRANS that holds them."""
+    windows = _region(top, tech.EMWIND)
+    windows.merge()
+    trans = _region(top, tech.TRANS)
+    trans.merge()
+    groups = []
+    for polygon in trans.each():
+        outline = db.Region(polygon)
+        held = windows.interacting(outline)
+        if not held.is_empty():
+            groups.append((held, outline))
+
+    # a window outside any TRANS is a device of its own
+    for polygon in windows.not_interacting(trans).each():
+        window = db.Region(polygon)
+        groups.append((window, window))
+    return groups
+
+
+def _innermost_around(polygons, inside, cover=None):
+    """Index of the polygon with the smallest hole that holds the region `inside`.
+
+    With `cover`, only polygons whose outline covers that region count.
+    """
+    best, best_area = None, None
+    for index, polygon in enumerate(polygons):
+        if cover is not None and not (cover - db.Region(_hull(polygon))).is_empty():
+            continue
+        for hole_index in range(polygon.holes()):
+            hole = _hole(polygon, hole_index)
+            if (inside - db.Region(hole)).is_empty() and (best is None or hole.area() < best_area):
+                best, best_area = index, hole.area()
+    return best
+
+
+def survey(top):
+    """Rings and npn13G2 devices under the cell `top`, each judged, bottom left first."""
     dbu = top.layout().dbu
     ptap = (_region(top, tech.ACTIV) & _region(top, tech.PSD)) - _region(top, tech.NWELL)
     ptap.merge()
@@ -196,16 +315,63 @@ def find_rings(top):
     contacts = _region(top, tech.CONT)
     label_layer = top.layout().find_layer(tech.METAL1[0], tech.LABEL_DATATYPE)
     labels = db.Texts() if label_layer is None else db.Texts(top.begin_shapes_rec(label_layer))
+    polygons = list(ptap.each())
+    n_activ = _region(top, tech.ACTIV) - _region(top, tech.PSD)
 
-    rings = [_closed_ring(polygon, metal, contacts, labels, dbu)
-             for polygon in ptap.each() if polygon.holes() == 1]
-    rings += _open_rings(ptap, dbu)
+    # Find each device's own tie as the innermost ptap around its windows. The
+    # tie must also cover the whole TRANS, so that ptap drawn inside the device
+    # is never taken for the tie and the tie itself for a ring.
+    groups = _window_groups(top)
+    ties = [_innermost_around(polygons, windows, outline) for windows, outline in groups]
+    tie_set = {index for index in ties if index is not None}
+
+    # judge every one-hole ptap that is no device's tie as a ring
+    closed = {index: _closed_ring(polygon, metal, contacts, labels, dbu)
+              for index, polygon in enumerate(polygons)
+              if polygon.holes() == 1 and index not in tie_set}
+    rest = db.Region([polygon for index, polygon in enumerate(polygons) if index not in tie_set])
+    open_rings = _open_rings(rest, dbu)
+    rings = list(closed.values()) + open_rings
     rings.sort(key=lambda ring: (ring.outer.bottom, ring.outer.left))
-    return rings
+
+    # pick the innermost ring around each device and its tie
+    ring_indices = list(closed)
+    ring_polygons = [polygons[index] for index in ring_indices]
+    devices = []
+    for (windows, outline), tie in zip(groups, ties):
+        window = windows.bbox()
+        device = Device(window.to_dtype(dbu), windows.count(), tie is not None)
+
+        # measure from the device's N+ Activ, the collector contact included
+        reach = window + (n_activ & outline).bbox()
+        held = outline if tie is None else db.Region(_hull(polygons[tie]))
+        chosen = _innermost_around(ring_polygons, held)
+        if chosen is not None:
+            device.ring = closed[ring_indices[chosen]]
+            inner = _hole(ring_polygons[chosen]).bbox()
+            device.distance = round(ring_distance(reach, inner) * dbu * 1000, 3)
+        else:
+            held_box = held.bbox().to_dtype(dbu)
+            around = [ring for ring in open_rings if held_box.inside(ring.outer)]
+            if around:
+                device.ring = min(around, key=lambda ring: ring.outer.area())
+        devices.append(device)
+    devices.sort(key=lambda device: (device.centre.y, device.centre.x))
+    return rings, devices
 
 
-def check_file(path):
-    """Top cell name and rings of one GDS file; RingError when it cannot be checked."""
+def find_rings(top):
+    """Every ptap ring under the cell `top` that is no npn13G2 tie, closed or open."""
+    return survey(top)[0]
+
+
+def find_devices(top):
+    """Every npn13G2 under the cell `top`, each with the ring that serves it."""
+    return survey(top)[1]
+
+
+def read_top(path):
+    """Layout and top cell of one GDS file; RingError when it cannot be read."""
     if not os.path.exists(path):
         raise RingError("no such file")
     if not os.path.isfile(path):
@@ -225,40 +391,105 @@ def check_file(path):
     if len(tops) > 1:
         names = ", ".join(sorted(cell.name for cell in tops))
         raise RingError(f"{len(tops)} top cells ({names}), expected one")
+    return layout, tops[0]
 
-    rings = find_rings(tops[0])
-    if not rings:
-        raise RingError(f"no ptap ring in {tops[0].name}")
-    return tops[0].name, rings
+
+def check_report(path, hbt=False):
+    """Judge one file as a lone ring, or with `hbt` as a cell that holds npn13G2."""
+    layout, top = read_top(path)
+    rings, devices = survey(top)
+    report = Report(top.name, rings, devices)
+    if hbt and not devices:
+        report.problems.append(f"no {DEVICE} in {top.name}")
+    if not hbt and not rings:
+        report.problems.append(f"no ptap ring in {top.name}")
+    return report
+
+
+def check_file(path):
+    """Top cell name and rings of one lone ring file; RingError when it cannot be checked."""
+    report = check_report(path)
+    if report.problems:
+        raise RingError(report.problems[0])
+    return report.name, report.rings
+
+
+def check_devices(path):
+    """Top cell name and npn13G2 devices of one file; RingError when it holds none."""
+    report = check_report(path, hbt=True)
+    if report.problems:
+        raise RingError(report.problems[0])
+    return report.name, report.devices
+
+
+def parse_arguments(argv):
+    """(path, hbt) pairs in command line order, or None when the command line is wrong."""
+    files = []
+    hbt = False
+    for argument in argv:
+        if argument == "--hbt":
+            hbt = True
+        elif argument.startswith("-"):
+            return None
+        else:
+            files.append((argument, hbt))
+    if not files or (hbt and not files[-1][1]):
+        return None
+    return files
+
+
+def _verdict(faults):
+    return f"fail ({', '.join(faults)})" if faults else "pass"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv:
+    if argv in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
+    files = parse_arguments(argv)
+    if files is None:
         print(USAGE, file=sys.stderr)
         return 2
 
-    ring_count = failed = unchecked = 0
-    for path in argv:
+    ring_count = device_count = 0
+    failed_files = failed_rings = failed_devices = unchecked = 0
+    for path, hbt in files:
         try:
-            name, rings = check_file(path)
+            report = check_report(path, hbt)
         except RingError as error:
             print(f"rings: {path}: {error}", file=sys.stderr)
             unchecked += 1
+            failed_files += 1
+            continue
+        except Exception as error:
+            # Report a crash on one file as a failure and go on, so that the
+            # other files are still judged.
+            print(f"rings: {path}: check crashed ({type(error).__name__}: {error})", file=sys.stderr)
+            unchecked += 1
+            failed_files += 1
             continue
 
-        # report every ring
-        for number, ring in enumerate(rings, 1):
+        # report every ring, then every device
+        for number, ring in enumerate(report.rings, 1):
             faults = ring.faults()
-            verdict = f"fail ({', '.join(faults)})" if faults else "pass"
-            print(f"{name}: ring {number} {ring.describe()}: {verdict}")
-            ring_count += 1
-            failed += bool(faults)
+            print(f"{report.name}: ring {number} {ring.describe()}: {_verdict(faults)}")
+            failed_rings += bool(faults)
+        for device in report.devices:
+            faults = device.faults()
+            print(f"{report.name}: {device.describe()}: {_verdict(faults)}")
+            failed_devices += bool(faults)
+        for problem in report.problems:
+            print(f"rings: {path}: {problem}", file=sys.stderr)
+        ring_count += len(report.rings)
+        device_count += len(report.devices)
+        failed_files += report.failed
 
-    print(f"rings: {len(argv)} files, {ring_count} rings, {failed} failed")
-    if failed or unchecked:
-        print(f"rings: check failed with {failed} failing rings and "
-              f"{unchecked} files not checked", file=sys.stderr)
+    print(f"rings: {len(files)} files, {device_count} devices, {ring_count} rings; "
+          f"failed: {failed_files} files, {failed_devices} devices, {failed_rings} rings")
+    if failed_files:
+        print(f"rings: check failed in {failed_files} of {len(files)} files, "
+              f"{unchecked} of them not checked", file=sys.stderr)
         return 1
     return 0
 

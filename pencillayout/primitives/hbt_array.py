@@ -13,13 +13,15 @@ FINGER_PITCH = 6300
 COLLECTOR_STRIP = (-975, 1010, 975, 1250)
 BASE_STRIP = (-975, -1260, 975, -1020)
 EMITTER_PAD_BOTTOM = -785
+# Half height of the Metal2 bar that joins the emitters of a base-ballasted row
+EMITTER_BAR = 500
 TIE_BOTTOM = -3330
 
 # rppd PCell: contact heads extend 430 nm past the body, Metal1 on the outer 300 nm
 RPPD_HEAD = 430
 RPPD_HEAD_METAL = 300
 
-# Emitter straps and fan-in tracks on Metal2
+# Emitter or base straps and fan-in tracks on Metal2
 STRAP_WIDTH = 500
 TRACK_PITCH = 900
 # Ballast strips: 1 um of space between neighbours, dummies included
@@ -60,6 +62,19 @@ def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)
     Ports: C and B (common collector and base), E (the far ends of the
     ballasts), SUB (the guard ring, also the tie of the dummy strips).
     """
+    return _ballasted_array(layout, name, fingers, "emitter", ballast_width, ballast_length)
+
+
+def hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=20000):
+    """npn13G2 fingers in a row with one rppd ballast in each base.
+
+    Ports: C and E (common collector and emitter), B (the far ends of the
+    ballasts), SUB (the guard ring, also the tie of the dummy strips).
+    """
+    return _ballasted_array(layout, name, fingers, "base", ballast_width, ballast_length)
+
+
+def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_length):
     _check("fingers", fingers, FINGERS)
     _check("ballast_width", ballast_width, BALLAST_WIDTH)
     _check("ballast_length", ballast_length, BALLAST_LENGTH)
@@ -73,12 +88,15 @@ def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)
     for x in device_x:
         leaves.place(cell, device, x, 0)
 
-    # join collectors and bases along the row
+    # join collectors along the row, and bases or emitters
     left, right = device_x[0], device_x[-1]
     draw.box(cell, tech.METAL1, left + COLLECTOR_STRIP[0], COLLECTOR_STRIP[1],
              right + COLLECTOR_STRIP[2], COLLECTOR_STRIP[3])
-    draw.box(cell, tech.METAL1, left + BASE_STRIP[0], BASE_STRIP[1],
-             right + BASE_STRIP[2], BASE_STRIP[3])
+    if ballasted == "emitter":
+        draw.box(cell, tech.METAL1, left + BASE_STRIP[0], BASE_STRIP[1],
+                 right + BASE_STRIP[2], BASE_STRIP[3])
+    else:
+        draw.box(cell, tech.METAL2, left - EMITTER_BAR, -EMITTER_BAR, right + EMITTER_BAR, EMITTER_BAR)
 
     # place ballasts and dummies under the row, centred
     centre = (left + right) // 2
@@ -93,21 +111,27 @@ def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)
         leaves.place(cell, strip, x - ballast_width // 2, body_bottom)
     active_x = strip_x[1:-1]
 
-    # strap each emitter to its ballast through its fan-in track
+    # strap each emitter or base to its ballast through its fan-in track
     half = STRAP_WIDTH // 2
     head_top = body_top + RPPD_HEAD
     head_bottom = head_top - RPPD_HEAD_METAL
     for index, (x_device, x_strip, y_track) in enumerate(zip(device_x, active_x, tracks)):
-        draw.box(cell, tech.METAL2, x_device - half, y_track - half, x_device + half,
-                 EMITTER_PAD_BOTTOM + 100)
-        draw.label(cell, "Metal2", f"EF{index}", x_device, y_track)
+        if ballasted == "emitter":
+            draw.box(cell, tech.METAL2, x_device - half, y_track - half, x_device + half,
+                     EMITTER_PAD_BOTTOM + 100)
+            draw.label(cell, "Metal2", f"EF{index}", x_device, y_track)
+        else:
+            draw.box(cell, tech.METAL1, x_device - half, y_track - half, x_device + half,
+                     BASE_STRIP[3])
+            draw.via_stack(cell, x_device - half, y_track - half, x_device + half, y_track + half)
+            draw.label(cell, "Metal1", f"BF{index}", x_device, (BASE_STRIP[1] + y_track) // 2)
         draw.box(cell, tech.METAL2, min(x_device, x_strip) - half, y_track - half,
                  max(x_device, x_strip) + half, y_track + half)
         draw.box(cell, tech.METAL2, x_strip - half, head_bottom, x_strip + half, y_track + half)
         draw.via_stack(cell, x_strip - ballast_width // 2 + 20, head_bottom,
                        x_strip + ballast_width // 2 - 20, head_top)
 
-    # join the far ends of the ballasts into E
+    # join the far ends of the ballasts
     foot_top = body_bottom - RPPD_HEAD + RPPD_HEAD_METAL
     foot_bottom = body_bottom - RPPD_HEAD
     bar_bottom = foot_bottom - 400
@@ -128,7 +152,12 @@ def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)
             draw.box(cell, tech.METAL1, min(near, ring_edge), low, max(near, ring_edge), high)
 
     # port labels
+    far_end = (bar_bottom + foot_top) // 2
     draw.label(cell, "Metal1", "C", centre, (COLLECTOR_STRIP[1] + COLLECTOR_STRIP[3]) // 2)
-    draw.label(cell, "Metal1", "B", centre, (BASE_STRIP[1] + BASE_STRIP[3]) // 2)
-    draw.label(cell, "Metal1", "E", centre, (bar_bottom + foot_top) // 2)
+    if ballasted == "emitter":
+        draw.label(cell, "Metal1", "B", centre, (BASE_STRIP[1] + BASE_STRIP[3]) // 2)
+        draw.label(cell, "Metal1", "E", centre, far_end)
+    else:
+        draw.label(cell, "Metal2", "E", centre, 0)
+        draw.label(cell, "Metal1", "B", centre, far_end)
     return cell

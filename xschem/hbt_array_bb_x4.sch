@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Base-ballasted npn13G2 array, 4 fingers. 10.4 kohm rppd in each base, two shorted dummy strips.} -300 -260 0 0 0.3 0.3 {}
+T {Fingers are single instances so that benches can probe each one by name.} -300 -220 0 0 0.25 0.25 {}
+N 20 -60 20 -30 {lab=C}
+N -40 0 -20 0 {lab=BF0}
+N 20 0 60 0 {lab=SUB}
+N 20 30 20 70 {lab=E}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -60 0 0 {name=pc0 lab=C}
+C {lab_pin.sym} -40 0 0 0 {name=pb0 lab=BF0}
+C {lab_pin.sym} 60 0 0 1 {name=ps0 lab=SUB}
+C {lab_pin.sym} 20 70 0 1 {name=pe0 lab=E}
+N 180 -60 180 -30 {lab=C}
+N 120 0 140 0 {lab=BF1}
+N 180 0 220 0 {lab=SUB}
+N 180 30 180 70 {lab=E}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 -60 0 0 {name=pc1 lab=C}
+C {lab_pin.sym} 120 0 0 0 {name=pb1 lab=BF1}
+C {lab_pin.sym} 220 0 0 1 {name=ps1 lab=SUB}
+C {lab_pin.sym} 180 70 0 1 {name=pe1 lab=E}
+N 340 -60 340 -30 {lab=C}
+N 280 0 300 0 {lab=BF2}
+N 340 0 380 0 {lab=SUB}
+N 340 30 340 70 {lab=E}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 340 -60 0 0 {name=pc2 lab=C}
+C {lab_pin.sym} 280 0 0 0 {name=pb2 lab=BF2}
+C {lab_pin.sym} 380 0 0 1 {name=ps2 lab=SUB}
+C {lab_pin.sym} 340 70 0 1 {name=pe2 lab=E}
+N 500 -60 500 -30 {lab=C}
+N 440 0 460 0 {lab=BF3}
+N 500 0 540 0 {lab=SUB}
+N 500 30 500 70 {lab=E}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 500 -60 0 0 {name=pc3 lab=C}
+C {lab_pin.sym} 440 0 0 0 {name=pb3 lab=BF3}
+C {lab_pin.sym} 540 0 0 1 {name=ps3 lab=SUB}
+C {lab_pin.sym} 500 70 0 1 {name=pe3 lab=E}
+N 20 200 20 230 {lab=BF3,BF2,BF1,BF0}
+N 20 290 20 320 {lab=B}
+C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=R[3:0] w=0.5e-6 l=20e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 200 0 0 {name=pr1 lab=BF3,BF2,BF1,BF0}
+C {lab_pin.sym} 20 320 0 0 {name=pr2 lab=B}
+C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=RD[1:0] w=0.5e-6 l=20e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 230 0 0 {name=pd1 lab=SUB}
+C {lab_pin.sym} 200 290 0 0 {name=pd2 lab=SUB}
+C {iopin.sym} -240 -160 0 0 {name=p8 lab=C}
+C {iopin.sym} -240 -130 0 0 {name=p9 lab=B}
+C {iopin.sym} -240 -100 0 0 {name=p10 lab=E}
+C {iopin.sym} -240 -70 0 0 {name=p11 lab=SUB}

@@ -1,0 +1,41 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {1:8 npn13G2 pair, the single unit A at the centre of a 3 x 3 block of units, a dummy at each row end (base and emitter on SUB, collector open).} -300 -260 0 0 0.3 0.3 {}
+N 20 -60 20 -30 {lab=CA}
+N -40 0 -20 0 {lab=BA}
+N 20 0 60 0 {lab=SUB}
+N 20 30 20 70 {lab=EA}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -60 0 0 {name=l10c lab=CA}
+C {lab_pin.sym} -40 0 0 0 {name=l10b lab=BA}
+C {lab_pin.sym} 60 0 0 1 {name=l10s lab=SUB}
+C {lab_pin.sym} 20 70 0 1 {name=l10e lab=EA}
+N 180 -60 180 -30 {lab=CB}
+N 120 0 140 0 {lab=BB}
+N 180 0 220 0 {lab=SUB}
+N 180 30 180 70 {lab=EB}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=QB[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 -60 0 0 {name=l11c lab=CB}
+C {lab_pin.sym} 120 0 0 0 {name=l11b lab=BB}
+C {lab_pin.sym} 220 0 0 1 {name=l11s lab=SUB}
+C {lab_pin.sym} 180 70 0 1 {name=l11e lab=EB}
+N 340 -60 340 -30 {lab=DC[5:0]}
+N 280 0 300 0 {lab=SUB}
+N 340 0 380 0 {lab=SUB}
+N 340 30 340 70 {lab=SUB}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=QD[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 340 -60 0 0 {name=l12c lab=DC[5:0]}
+C {lab_pin.sym} 280 0 0 0 {name=l12b lab=SUB}
+C {lab_pin.sym} 380 0 0 1 {name=l12s lab=SUB}
+C {lab_pin.sym} 340 70 0 1 {name=l12e lab=SUB}
+C {iopin.sym} -240 -160 0 0 {name=p0 lab=CA}
+C {iopin.sym} -240 -130 0 0 {name=p1 lab=BA}
+C {iopin.sym} -240 -100 0 0 {name=p2 lab=EA}
+C {iopin.sym} -240 -70 0 0 {name=p3 lab=CB}
+C {iopin.sym} -240 -40 0 0 {name=p4 lab=BB}
+C {iopin.sym} -240 -10 0 0 {name=p5 lab=EB}
+C {iopin.sym} -240 20 0 0 {name=p6 lab=SUB}
