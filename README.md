@@ -75,7 +75,7 @@ The other rows are the project's own and sit in `signoff/primitives.toml` with t
 
 ## Figures
 
-These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of commit 7eba9e9, on 2026-12-20. Areas and wiring capacitance are Magic's, from the extracted netlists.
+These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of commit c12f672, on 2026-12-20. Areas and wiring capacitance are Magic's, from the extracted netlists.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
@@ -85,16 +85,32 @@ These figures come from `signoff run signoff/primitives.toml` inside `.ci/run` o
 | `hbt_array_eb_x2` | 226.45 | 5.64 |
 | `hbt_array_eb_x4` | 431.76 | 12.21 |
 | `hbt_array_eb_x8` | 910.41 | 29.43 |
+| `hbt_array_bb_x2` | 517.69 | 13.93 |
+| `hbt_array_bb_x4` | 954.08 | 24.62 |
+| `hbt_array_bb_x8` | 1894.9 | 50.70 |
+| `hbt_pair_cc_x1` | 342.33 | 3.94 |
+| `hbt_pair_cc_x2` | 493.78 | 13.23 |
+| `hbt_pair_cc_x4` | 705.24 | 29.33 |
+| `hbt_pair_cc_r8` | 858.61 | 26.71 |
+| `hbt_pair_cn_x1` | 730.41 | 21.97 |
+| `hbt_pair_cn_x2` | 1285.8 | 46.06 |
+| `hbt_pair_cn_x4` | 1967.8 | 83.30 |
 
-The `ballast_share` row on the extracted `hbt_array_eb_x4` (limit 10%):
+Rows on the extracted cells. A row with samples gives mean plus or minus 3 sigma of 20 mismatch samples, the greater in size; the others are nominal.
 
-| corner | supply | collector | worst finger above the mean |
-|---|---|---|---|
-| tt | 1.5 V | 1.2 V | 3.87% |
-| slow | 1.35 V | 1.05 V | 3.90% |
-| fast | 1.65 V | 1.35 V | 3.83% |
+| row | cell | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| `ballast_share` (85 C) | `hbt_array_eb_x4` | at most 10% | 3.87% | 3.90% | 3.83% |
+| `bb_share` (85 C) | `hbt_array_bb_x4` | at most 20% | 14.77% | 13.02% | 16.14% |
+| `cc_offset_x1` | `hbt_pair_cc_x1` | within 20 mV | -13.03 mV | -10.75 mV | -15.11 mV |
+| `cc_offset_x4` | `hbt_pair_cc_x4` | within 10 mV | 6.20 mV | 4.85 mV | 7.39 mV |
+| `cn_side_a` | `hbt_pair_cn_x1` | 5.0 to 7.5 fF | 6.298 fF | 6.679 fF | 5.904 fF |
+| `cn_side_b` | `hbt_pair_cn_x1` | 5.0 to 7.5 fF | 6.299 fF | 6.680 fF | 5.905 fF |
+| `cn_difference` | `hbt_pair_cn_x1` | within 2 fF | 1.37 fF | 1.47 fF | 1.28 fF |
 
-With one ballast shorted in schematic and layout (the `shorted_ballast_design` fault) the same bench reads 198% at the fast corner.
+With one ballast shorted in schematic and layout (the `shorted_ballast_design` fault) the `share` bench reads 198% at the fast corner. With the ring left out of the array code (the `array_without_ring` fault) the ring check fails the rebuilt `hbt_array_eb_x4` and `hbt_array_bb_x4` with "no ring, only its own tie" on every finger.
+
+The ring check passed all 129 npn13G2 devices in the 13 HBT cells. Every device sits 5.03 um from its ring, except in `hbt_pair_cc_r8`, where the distances run from 5.03 to 11.77 um and the middle row is farthest.
 
 The lone guard rings are not through LVS, because `signoff` refuses a schematic with no device. The ring check stands in for them, and `signoff/pending` holds the row.
 
