@@ -27,7 +27,7 @@ SIDES = ("bottom", "right", "top", "left")
 USAGE = """usage: python3 -m pencillayout.checks.rings [GDS ...] [--hbt GDS ...]
 Files before --hbt are lone guard rings and must hold a ptap ring. Files after
 --hbt must hold at least one npn13G2. Every npn13G2 found in any file must sit
-in a good ring within 20 um of its emitter."""
+in a good ring within 20 um of its N+ Activ."""
 
 
 class RingError(Exception):
@@ -136,14 +136,14 @@ class Report:
         return bool(self.problems) or any(item.faults() for item in self.rings + self.devices)
 
 
-def ring_distance(window, inner):
+def ring_distance(box, inner):
     """Distance from a device's box to the nearest side of a ring's inner box.
 
     The box holds the emitter window and the N+ Activ of the collector
     contact. Each side is measured from the point of the box farthest from it.
     """
-    return min(window.right - inner.left, inner.right - window.left,
-               window.top - inner.bottom, inner.top - window.bottom)
+    return min(box.right - inner.left, inner.right - box.left,
+               box.top - inner.bottom, inner.top - box.bottom)
 
 
 def _region(top, spec):

@@ -47,8 +47,6 @@ RING_CLEARANCE = 800
 # Base tied to emitter in a junction unit
 BRIDGE_HALF = 150
 
-SUB = "SUB"
-
 FINGERS = (1, 2, 4)
 RATIOS = (1, 8, 24)
 UNITS = (1, 24)
@@ -356,7 +354,8 @@ def hbt_pair_cc(layout, name, fingers, ratio=1):
     """Two matched npn13G2 devices in common-centroid order inside a guard ring.
 
     Device A has `fingers` fingers and device B `ratio` times as many. Ports:
-    CA, BA, EA and CB, BB, EB, and SUB (the ring, also every dummy terminal).
+    CA, BA, EA and CB, BB, EB, and SUB (the ring, also the base and emitter of
+    every dummy).
     """
     rows = arrangement(fingers, ratio)
     nets = {"A": ("CA", "BA", "EA"), "B": ("CB", "BB", "EB")}
