@@ -15,7 +15,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 LIBRARY := $(wildcard pencillayout/*.py pencillayout/*/*.py)
 
-.PHONY: all layouts netlists check test rings signoff clean
+.PHONY: all layouts netlists check test rings signoff images clean
 
 all: layouts netlists
 
@@ -57,6 +57,10 @@ rings: layouts
 signoff: all
 	signoff run signoff/primitives.toml 2>&1 | tee $(BUILD)/signoff-primitives.txt; \
 	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $(BUILD)/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# pictures for doc/primitives.rst, committed beside their script
+images: layouts
+	$(PYTHON) doc/images/render.py
 
 clean:
 	rm -rf $(BUILD)

@@ -38,6 +38,11 @@ def npn13g2(layout, emitters=1):
     return _place(layout, "npn13G2", {"Nx": emitters, "le": "0.9u"})
 
 
+# rppd PCell: contact heads reach 430 nm past the body, Metal1 on the outer 300 nm
+RPPD_HEAD = 430
+RPPD_HEAD_METAL = 300
+
+
 def rppd(layout, width_nm, length_nm):
     return _place(layout, "rppd", {"w": _um(width_nm), "l": _um(length_nm), "b": "0"})
 
@@ -54,3 +59,8 @@ def place(parent, child, x, y, rotation=0):
     """Insert a child cell at (x, y) nm, rotated by a multiple of 90 degrees."""
     trans = db.Trans(rotation // 90, False, int(x), int(y))
     return parent.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def cmim(layout, width_nm, length_nm):
+    """cap_cmim: MIM on a Metal5 bottom plate, TopMetal1 over the top plate."""
+    return _place(layout, "cmim", {"w": _um(width_nm), "l": _um(length_nm)})

@@ -17,10 +17,19 @@ EMWIND = (33, 0)
 SUBSTRATE = (40, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 
 # Port labels: signoff reads text on the metal's datatype 25 only
 LABEL_DATATYPE = 25
-METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4,
+          "Metal5": METAL5, "TopMetal1": TOPMETAL1, "TopMetal2": TOPMETAL2}
 
 # Database unit is 1 nm; every rule below is in nm.
 # SG13G2 Layout Rules, section 3.1: shapes on a 5 nm grid

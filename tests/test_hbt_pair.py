@@ -1,18 +1,10 @@
 """Pair arrangements and the neutralising capacitance."""
 
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
+import schematic_bench
 from pencillayout.primitives import hbt_pair
 from pencillayout.primitives.hbt_array import FINGER_PITCH
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 
 # npn13G2 model card at Nx = 1 (cbco, cjc and cjep, each scaled by Nx * 0.25)
 CBCO = 2.36e-15 * 0.25
@@ -81,24 +73,7 @@ def test_zero_bias_unit_by_hand():
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
-    """The cn_cap bench on the schematic netlist at the typical corner, 27 C."""
-    netlist = os.path.join(ROOT, "build", "netlist", "hbt_pair_cn_x1.spice")
-    assert os.path.exists(netlist), "run make netlists first"
-    folder = tmp_path_factory.mktemp("cn_cap")
-    with open(os.path.join(ROOT, "benches", "cn_cap.sp")) as handle:
-        body = handle.read().split("\n", 1)[1]
-    deck = (f"* cn_cap at the typical corner\n.lib {MODELS}/cornerHBT.lib hbt_typ\n"
-            f".param vdd=1.5\n.temp 27\n.include {netlist}\n{body}")
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT), OMP_NUM_THREADS="1")
-    print(f"running ngspice in {folder}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    print(figures)
-    return {name: float(value) for name, value in figures.items()}
+    return schematic_bench.run("cn_cap", "hbt_pair_cn_x1", str(tmp_path_factory.mktemp("cn_cap")))
 
 
 def test_neutralising_capacitance_against_hand(schematic_run):

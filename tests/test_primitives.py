@@ -1,34 +1,14 @@
 """Primitive generators and their bounds."""
 
-import os
-import subprocess
-
 import pytest
 
 from pencillayout.primitives import hbt_array
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-
-
-@pytest.fixture(scope="module")
-def verdicts():
-    print("generating primitives at their bounds under klayout")
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
-    result = subprocess.run(["klayout", "-zz", "-r", "tests/cases/limits.py"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        verdict, rest = line.split(" ", 1)
-        name, message = rest.split(": ", 1)
-        found[name] = (verdict, message)
-    return found
-
 
 @pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
                                   "bb_fingers_16", "bb_length_50000", "cc_fingers_4", "cc_ratio_24",
-                                  "cn_units_1", "cn_units_24", "ring_2000", "ring_500000"])
+                                  "cn_units_1", "cn_units_24", "res_units_4", "res_units_32", "res_width_500",
+                                  "res_length_50000", "ring_2000", "ring_500000"])
 def test_bound_is_accepted(verdicts, name):
     print("at the bound", name, verdicts[name])
     assert verdicts[name][0] == "ACCEPT"
@@ -43,6 +23,10 @@ def test_bound_is_accepted(verdicts, name):
     ("cc_ratio_2", "ratio must be one of 1, 8, 24"), ("cc_ratio_8_fingers_2", "fingers must be 1"),
     ("cn_units_0", "units must be 1 to 24"), ("cn_units_25", "units must be 1 to 24"),
     ("cn_units_odd_two_rows", "units must be a multiple of 2"),
+    ("res_units_3", "units must be 4 to 32"), ("res_units_36", "units must be 4 to 32"),
+    ("res_width_495", "width must be 500 to 5000"), ("res_width_505", "width must be a multiple of 10"),
+    ("res_width_5005", "width must be 500 to 5000"), ("res_length_995", "length must be 1000 to 50000"),
+    ("res_length_50005", "length must be 1000 to 50000"),
     ("ring_1995", "inner size"), ("ring_500005", "inner size")])
 def test_past_the_bound_is_rejected(verdicts, name, parameter):
     print("past the bound", name, verdicts[name])

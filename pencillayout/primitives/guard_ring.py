@@ -11,13 +11,17 @@ RING_WIDTH = 440
 CORNER_MARGIN = 60
 MIN_INNER = 2000
 MAX_INNER = 500000
+# NWell past an ntap ring (NW.e asks 240 nm)
+NWELL_ENCLOSE = 300
 
 
-def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH):
-    """Draw a closed ptap ring around the box `inner` (nm) and return its outer box.
+def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH, tap="p"):
+    """Draw a closed tap ring around the box `inner` (nm) and return its outer box.
 
-    The ring is Activ under pSD with a row of contacts along all four sides
-    and Metal1 over its whole length, labelled with `port`.
+    A ptap ring is Activ under pSD, an ntap ring is Activ in an NWell that
+    covers the ring and all inside it. Both have a row of contacts along all
+    four sides and Metal1 over their whole length, labelled with `port`
+    unless it is None.
     """
     if inner.width() < MIN_INNER or inner.height() < MIN_INNER:
         raise ValueError(f"guard ring inner size must be at least {MIN_INNER} nm a side, "
@@ -39,10 +43,14 @@ def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH):
         for spec in (tech.ACTIV, tech.METAL1):
             draw.box(cell, spec, side.left, side.bottom, side.right, side.top)
 
-    # pSD over the ring, with the NPN tie enclosure on both edges
-    enclose = tech.NPN_TIE_PSD_ENCLOSE
-    implant = db.Region(outer.enlarged(enclose, enclose)) - db.Region(inner.enlarged(-enclose, -enclose))
-    cell.shapes(draw.layer(cell.layout(), tech.PSD)).insert(implant)
+    # pSD over a ptap ring, with the NPN tie enclosure on both edges
+    if tap == "p":
+        enclose = tech.NPN_TIE_PSD_ENCLOSE
+        implant = db.Region(outer.enlarged(enclose, enclose)) - db.Region(inner.enlarged(-enclose, -enclose))
+        cell.shapes(draw.layer(cell.layout(), tech.PSD)).insert(implant)
+    else:
+        well = outer.enlarged(NWELL_ENCLOSE, NWELL_ENCLOSE)
+        draw.box(cell, tech.NWELL, well.left, well.bottom, well.right, well.top)
 
     # Contacts along the full length, corners included
     half = ring_width // 2
@@ -54,8 +62,18 @@ def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH):
         draw.contacts(cell, tech.CONT, x_centre - cut, inner.bottom + CORNER_MARGIN,
                       x_centre + cut, inner.top - CORNER_MARGIN)
 
-    draw.label(cell, "Metal1", port, left + half, (bottom + top) // 2)
+    if port is not None:
+        draw.label(cell, "Metal1", port, left + half, (bottom + top) // 2)
     return outer
+
+
+def ring_around(cell, clearance, contents=None, **options):
+    """Draw a ring `clearance` nm clear of everything in the cell, or of `contents`."""
+    contents = cell.bbox() if contents is None else contents
+    inner = contents.enlarged(clearance, clearance)
+    inner = db.Box(tech.snap(inner.left), tech.snap(inner.bottom),
+                   tech.snap(inner.right), tech.snap(inner.top))
+    return add_ring(cell, inner, **options)
 
 
 def guard_ring(layout, name, inner_width, inner_height):

@@ -1,9 +1,8 @@
 """Ballasted npn13G2 arrays."""
 
-import klayout.db as db
-
 from pencillayout import draw, leaves, tech
 from pencillayout.primitives import guard_ring
+from pencillayout.primitives.sizes import check_range
 
 # Finger pitch: the npn13G2 substrate ties (6.3 um across) abut, which
 # npnG2.f allows
@@ -17,10 +16,6 @@ EMITTER_PAD_BOTTOM = -785
 EMITTER_BAR = 500
 TIE_BOTTOM = -3330
 
-# rppd PCell: contact heads extend 430 nm past the body, Metal1 on the outer 300 nm
-RPPD_HEAD = 430
-RPPD_HEAD_METAL = 300
-
 # Emitter or base straps and fan-in tracks on Metal2
 STRAP_WIDTH = 500
 TRACK_PITCH = 900
@@ -32,12 +27,6 @@ RING_CLEARANCE = 800
 FINGERS = (2, 16)
 BALLAST_WIDTH = (tech.RPPD_MIN_WIDTH, 5000)
 BALLAST_LENGTH = (500, 50000)
-
-
-def _check(name, value, bounds):
-    low, high = bounds
-    if not low <= value <= high:
-        raise ValueError(f"{name} must be {low} to {high}, got {value}")
 
 
 def ballast_ohm(width, length, sheet=260.0, head=70e-6):
@@ -75,9 +64,9 @@ def hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=20000)
 
 
 def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_length):
-    _check("fingers", fingers, FINGERS)
-    _check("ballast_width", ballast_width, BALLAST_WIDTH)
-    _check("ballast_length", ballast_length, BALLAST_LENGTH)
+    check_range("fingers", fingers, FINGERS)
+    check_range("ballast_width", ballast_width, BALLAST_WIDTH, 10, " nm")
+    check_range("ballast_length", ballast_length, BALLAST_LENGTH, 10, " nm")
 
     cell = layout.create_cell(name)
     device = leaves.npn13g2(layout)
@@ -103,7 +92,7 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
     pitch = ballast_width + BALLAST_SPACE
     tracks = _fan_tracks(fingers, TIE_BOTTOM - 400)
     lowest = min(tracks) - STRAP_WIDTH // 2
-    body_top = tech.snap(lowest - 700 - RPPD_HEAD)
+    body_top = tech.snap(lowest - 700 - leaves.RPPD_HEAD)
     body_bottom = body_top - ballast_length
     strip_x = [tech.snap(centre + (index - (fingers - 1) / 2) * pitch)
                for index in range(-1, fingers + 1)]
@@ -113,8 +102,8 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
 
     # strap each emitter or base to its ballast through its fan-in track
     half = STRAP_WIDTH // 2
-    head_top = body_top + RPPD_HEAD
-    head_bottom = head_top - RPPD_HEAD_METAL
+    head_top = body_top + leaves.RPPD_HEAD
+    head_bottom = head_top - leaves.RPPD_HEAD_METAL
     for index, (x_device, x_strip, y_track) in enumerate(zip(device_x, active_x, tracks)):
         if ballasted == "emitter":
             draw.box(cell, tech.METAL2, x_device - half, y_track - half, x_device + half,
@@ -132,18 +121,14 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
                        x_strip + ballast_width // 2 - 20, head_top)
 
     # join the far ends of the ballasts
-    foot_top = body_bottom - RPPD_HEAD + RPPD_HEAD_METAL
-    foot_bottom = body_bottom - RPPD_HEAD
+    foot_top = body_bottom - leaves.RPPD_HEAD + leaves.RPPD_HEAD_METAL
+    foot_bottom = body_bottom - leaves.RPPD_HEAD
     bar_bottom = foot_bottom - 400
     draw.box(cell, tech.METAL1, active_x[0] - ballast_width // 2 + 20, bar_bottom,
              active_x[-1] + ballast_width // 2 - 20, foot_top)
 
     # ring around everything drawn so far
-    contents = cell.bbox()
-    inner = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    inner = db.Box(tech.snap(inner.left), tech.snap(inner.bottom),
-                   tech.snap(inner.right), tech.snap(inner.top))
-    outer = guard_ring.add_ring(cell, inner)
+    outer = guard_ring.ring_around(cell, RING_CLEARANCE)
 
     # tie both heads of each dummy to the ring
     for x_dummy, ring_edge in ((strip_x[0], outer.left + 100), (strip_x[-1], outer.right - 100)):

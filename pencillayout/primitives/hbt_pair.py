@@ -5,6 +5,7 @@ import klayout.db as db
 from pencillayout import draw, leaves, tech
 from pencillayout.primitives import guard_ring
 from pencillayout.primitives.hbt_array import BASE_STRIP, COLLECTOR_STRIP, FINGER_PITCH
+from pencillayout.primitives.sizes import check_choice, check_range
 
 # Rows alternate upright and mirrored, so that the substrate ties of
 # neighbouring rows abut and two rows share the channel between them. The tie
@@ -73,33 +74,21 @@ def _unit_sides(per_row, swap):
     return left, right
 
 
-def _check_choice(name, value, choices):
-    if value not in choices:
-        listed = ", ".join(str(choice) for choice in choices)
-        raise ValueError(f"{name} must be one of {listed}, got {value}")
-
-
-def _check_range(name, value, bounds):
-    low, high = bounds
-    if not low <= value <= high:
-        raise ValueError(f"{name} must be {low} to {high}, got {value}")
-
-
 def arrangement(fingers, ratio=1, units=None):
     """Rows of device kinds, dummies at both ends: A, B, KA, KB or D.
 
     With `units`, each side gets that many junction units, KA from collector
     A to base B and KB from collector B to base A.
     """
-    _check_choice("fingers", fingers, FINGERS)
-    _check_choice("ratio", ratio, RATIOS)
+    check_choice("fingers", fingers, FINGERS)
+    check_choice("ratio", ratio, RATIOS)
     if ratio != 1 and fingers != 1:
         raise ValueError(f"fingers must be 1 for a ratio of {ratio}, got {fingers}")
     rows = MAIN_ROWS[fingers] if ratio == 1 else _ratio_rows(ratio)
     if units is not None:
         if ratio != 1:
             raise ValueError("a neutralised pair must have a ratio of 1")
-        _check_range("units", units, UNITS)
+        check_range("units", units, UNITS)
         if units % len(rows):
             raise ValueError(f"units must be a multiple of {len(rows)} for {fingers} fingers, "
                              f"got {units}")
@@ -330,11 +319,7 @@ def _draw_pair(layout, name, rows, nets, mirrored):
     router.label_ports()
 
     # ring around everything drawn so far
-    contents = cell.bbox()
-    inner = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    inner = db.Box(tech.snap(inner.left), tech.snap(inner.bottom),
-                   tech.snap(inner.right), tech.snap(inner.top))
-    outer = guard_ring.add_ring(cell, inner)
+    outer = guard_ring.ring_around(cell, RING_CLEARANCE)
 
     # Tie base and emitter of the dummies to the ring and leave the collectors
     # open, because Magic does not finish extracting an npn13G2 whose collector

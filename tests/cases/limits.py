@@ -11,6 +11,9 @@ from pencillayout import leaves
 from pencillayout.primitives.guard_ring import guard_ring
 from pencillayout.primitives.hbt_array import hbt_array_bb, hbt_array_eb
 from pencillayout.primitives.hbt_pair import hbt_pair_cc, hbt_pair_cn
+from pencillayout.primitives.res_array import res_array
+from pencillayout.primitives.cap_bank import cap_bank
+from pencillayout.primitives.mos_mirror import mos_mirror
 
 CASES = [
     ("eb_fingers_1", lambda layout: hbt_array_eb(layout, "a", 1)),
@@ -39,11 +42,65 @@ CASES = [
     ("cn_units_24", lambda layout: hbt_pair_cn(layout, "a", 2, units=24)),
     ("cn_units_25", lambda layout: hbt_pair_cn(layout, "a", 1, units=25)),
     ("cn_units_odd_two_rows", lambda layout: hbt_pair_cn(layout, "a", 4, units=3)),
+    ("res_units_3", lambda layout: res_array(layout, "a", 3)),
+    ("res_units_4", lambda layout: res_array(layout, "a", 4)),
+    ("res_units_32", lambda layout: res_array(layout, "a", 32)),
+    ("res_units_36", lambda layout: res_array(layout, "a", 36)),
+    ("res_width_495", lambda layout: res_array(layout, "a", 4, width=495)),
+    ("res_width_505", lambda layout: res_array(layout, "a", 4, width=505)),
+    ("res_width_500", lambda layout: res_array(layout, "a", 4, width=500)),
+    ("res_width_5005", lambda layout: res_array(layout, "a", 4, width=5005)),
+    ("res_length_995", lambda layout: res_array(layout, "a", 4, length=995)),
+    ("res_length_50000", lambda layout: res_array(layout, "a", 4, length=50000)),
+    ("res_length_50005", lambda layout: res_array(layout, "a", 4, length=50005)),
     ("ring_1995", lambda layout: guard_ring(layout, "a", 1995, 10000)),
     ("ring_2000", lambda layout: guard_ring(layout, "a", 2000, 2000)),
     ("ring_500000", lambda layout: guard_ring(layout, "a", 10000, 500000)),
     ("ring_500005", lambda layout: guard_ring(layout, "a", 500005, 10000)),
+    ("cap_units_1", lambda layout: cap_bank(layout, "a", 1)),
+    ("cap_units_2", lambda layout: cap_bank(layout, "a", 2)),
+    ("cap_units_6", lambda layout: cap_bank(layout, "a", 6)),
+    ("cap_units_16", lambda layout: cap_bank(layout, "a", 16)),
+    ("cap_units_17", lambda layout: cap_bank(layout, "a", 17)),
+    ("cap_size_7995", lambda layout: cap_bank(layout, "a", 2, unit_size=7995)),
+    ("cap_size_8000", lambda layout: cap_bank(layout, "a", 2, unit_size=8000)),
+    ("cap_size_8005", lambda layout: cap_bank(layout, "a", 2, unit_size=8005)),
+    ("cap_size_30000", lambda layout: cap_bank(layout, "a", 2, unit_size=30000)),
+    ("cap_size_30005", lambda layout: cap_bank(layout, "a", 2, unit_size=30005)),
+    ("mirror_polarity_n", lambda layout: mos_mirror(layout, "a", "n", 4)),
+    ("mirror_polarity_p", lambda layout: mos_mirror(layout, "a", "p", 4)),
+    ("mirror_polarity_q", lambda layout: mos_mirror(layout, "a", "q", 4)),
+    ("mirror_ratio_0", lambda layout: mos_mirror(layout, "a", "n", 0)),
+    ("mirror_ratio_1", lambda layout: mos_mirror(layout, "a", "n", 1)),
+    ("mirror_ratio_8", lambda layout: mos_mirror(layout, "a", "p", 8)),
+    ("mirror_ratio_9", lambda layout: mos_mirror(layout, "a", "n", 9)),
+    ("mirror_units_0", lambda layout: mos_mirror(layout, "a", "n", 2, units=0)),
+    ("mirror_units_1", lambda layout: mos_mirror(layout, "a", "n", 2, units=1)),
+    ("mirror_units_4", lambda layout: mos_mirror(layout, "a", "p", 8, units=4)),
+    ("mirror_units_5", lambda layout: mos_mirror(layout, "a", "n", 2, units=5)),
+    ("mirror_units_odd_ratio_3", lambda layout: mos_mirror(layout, "a", "n", 3, units=1)),
+    ("mirror_width_999", lambda layout: mos_mirror(layout, "a", "n", 4, width=999)),
+    ("mirror_width_1000", lambda layout: mos_mirror(layout, "a", "n", 4, width=1000)),
+    ("mirror_width_10000", lambda layout: mos_mirror(layout, "a", "p", 4, width=10000)),
+    ("mirror_width_10001", lambda layout: mos_mirror(layout, "a", "n", 4, width=10001)),
+    ("mirror_width_1005", lambda layout: mos_mirror(layout, "a", "n", 4, width=1005)),
+    ("mirror_length_499", lambda layout: mos_mirror(layout, "a", "n", 4, length=499)),
+    ("mirror_length_500", lambda layout: mos_mirror(layout, "a", "p", 4, length=500)),
+    ("mirror_length_5000", lambda layout: mos_mirror(layout, "a", "n", 4, length=5000)),
+    ("mirror_length_5001", lambda layout: mos_mirror(layout, "a", "n", 4, length=5001)),
+    ("mirror_length_505", lambda layout: mos_mirror(layout, "a", "n", 4, length=505)),
 ]
+
+def labels(cell):
+    """Texts of the top cell, in sorted order."""
+    found = []
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.append(shape.text_string)
+    return " ".join(sorted(found))
+
 
 # run each case in a fresh layout
 for name, build in CASES:
@@ -53,4 +110,4 @@ for name, build in CASES:
     except ValueError as error:
         print(f"REJECT {name}: {error}")
     else:
-        print(f"ACCEPT {name}: {cell.bbox().width()} x {cell.bbox().height()} nm")
+        print(f"ACCEPT {name}: {cell.bbox().width()} x {cell.bbox().height()} nm, ports {labels(cell)}")

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sg13_lv_pmos mirror of ratio 1, built of units of two 4 um by 1 um fingers in BAAB order (A input, B output), with a dummy finger at each end whose gate and outer row are on S.} -300 -260 0 0 0.3 0.3 {}
+N 20 -60 20 -30 {lab=S}
+N -40 0 -20 0 {lab=IN}
+N 20 0 60 0 {lab=S}
+N 20 30 20 70 {lab=IN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIN l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 0 0 {name=l1t lab=S}
+C {lab_pin.sym} -40 0 0 0 {name=l1g lab=IN}
+C {lab_pin.sym} 60 0 0 1 {name=l1b lab=S}
+C {lab_pin.sym} 20 70 0 1 {name=l1d lab=IN}
+N 180 -60 180 -30 {lab=S}
+N 120 0 140 0 {lab=IN}
+N 180 0 220 0 {lab=S}
+N 180 30 180 70 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MOUT l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -60 0 0 {name=l2t lab=S}
+C {lab_pin.sym} 120 0 0 0 {name=l2g lab=IN}
+C {lab_pin.sym} 220 0 0 1 {name=l2b lab=S}
+C {lab_pin.sym} 180 70 0 1 {name=l2d lab=OUT}
+N 340 -60 340 -30 {lab=S}
+N 280 0 300 0 {lab=S}
+N 340 0 380 0 {lab=S}
+N 340 30 340 70 {lab=S}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MD[1:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -60 0 0 {name=l3t lab=S}
+C {lab_pin.sym} 280 0 0 0 {name=l3g lab=S}
+C {lab_pin.sym} 380 0 0 1 {name=l3b lab=S}
+C {lab_pin.sym} 340 70 0 1 {name=l3d lab=S}
+C {iopin.sym} -240 -160 0 0 {name=p0 lab=IN}
+C {iopin.sym} -240 -130 0 0 {name=p1 lab=OUT}
+C {iopin.sym} -240 -100 0 0 {name=p2 lab=S}

@@ -1,0 +1,63 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rppd array, two resistors A and B of 8 strips each in series, 1 x 5 um strips in ABBA order, a dummy strip at each end on SUB.} -300 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA0 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=lA0t lab=A1}
+C {lab_pin.sym} 0 30 0 0 {name=lA0b lab=NA0}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RA1 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 70 0 0 {name=lA1t lab=NA0}
+C {lab_pin.sym} 0 130 0 0 {name=lA1b lab=NA1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RA2 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=lA2t lab=NA1}
+C {lab_pin.sym} 0 230 0 0 {name=lA2b lab=NA2}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RA3 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=lA3t lab=NA2}
+C {lab_pin.sym} 0 330 0 0 {name=lA3b lab=NA3}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RA4 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=lA4t lab=NA3}
+C {lab_pin.sym} 0 430 0 0 {name=lA4b lab=NA4}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RA5 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 470 0 0 {name=lA5t lab=NA4}
+C {lab_pin.sym} 0 530 0 0 {name=lA5b lab=NA5}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RA6 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=lA6t lab=NA5}
+C {lab_pin.sym} 0 630 0 0 {name=lA6b lab=NA6}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RA7 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 670 0 0 {name=lA7t lab=NA6}
+C {lab_pin.sym} 0 730 0 0 {name=lA7b lab=A2}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RB0 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 0 {name=lB0t lab=B1}
+C {lab_pin.sym} 200 30 0 0 {name=lB0b lab=NB0}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RB1 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 70 0 0 {name=lB1t lab=NB0}
+C {lab_pin.sym} 200 130 0 0 {name=lB1b lab=NB1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RB2 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 0 {name=lB2t lab=NB1}
+C {lab_pin.sym} 200 230 0 0 {name=lB2b lab=NB2}
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=RB3 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 270 0 0 {name=lB3t lab=NB2}
+C {lab_pin.sym} 200 330 0 0 {name=lB3b lab=NB3}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RB4 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 0 {name=lB4t lab=NB3}
+C {lab_pin.sym} 200 430 0 0 {name=lB4b lab=NB4}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RB5 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 470 0 0 {name=lB5t lab=NB4}
+C {lab_pin.sym} 200 530 0 0 {name=lB5b lab=NB5}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RB6 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=lB6t lab=NB5}
+C {lab_pin.sym} 200 630 0 0 {name=lB6b lab=NB6}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RB7 w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 670 0 0 {name=lB7t lab=NB6}
+C {lab_pin.sym} 200 730 0 0 {name=lB7b lab=B2}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD[1:0] w=1e-6 l=5e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=ld1 lab=SUB}
+C {lab_pin.sym} 400 30 0 0 {name=ld2 lab=SUB}
+C {iopin.sym} -240 -160 0 0 {name=p0 lab=A1}
+C {iopin.sym} -240 -130 0 0 {name=p1 lab=A2}
+C {iopin.sym} -240 -100 0 0 {name=p2 lab=B1}
+C {iopin.sym} -240 -70 0 0 {name=p3 lab=B2}
+C {iopin.sym} -240 -40 0 0 {name=p4 lab=SUB}
