@@ -1,0 +1,412 @@
+Primitive library
+=================
+
+pencillayout draws its analog primitives for the IHP SG13G2 kit as Python
+functions. Each function takes sizes, places the kit's own SG13_dev PCells
+(npn13G2, rppd, cmim, sg13_lv_nmos and sg13_lv_pmos) as leaves, and draws the
+arrangement, dummies, wiring, guard ring and port labels around them. It
+returns a ``klayout.db.Cell``. Every size in the sweep below is a cell of its
+own, with a layout script in ``layout/``, a hand-drawn schematic in ``xschem/``
+and an entry in ``signoff/primitives.toml``, so DRC, LVS and extraction run on
+every one of them in every CI run.
+
+Drawing a cell
+--------------
+
+A layout script runs under KLayout with the kit's PCell library loaded. The
+Makefile starts each script as ``klayout -zz -r layout/CELL.py`` with
+``KLAYOUT_PATH`` at the kit's ``libs.tech/klayout`` and a ``TMPDIR`` of its
+own, because the kit's PCell code writes a fixed file name there.
+
+.. code-block:: python
+
+   from pencillayout import build, leaves
+   from pencillayout.primitives.hbt_pair import hbt_pair_cn
+
+   layout = leaves.new_layout()
+   build.write(hbt_pair_cn(layout, "stage_pair", 1, units=3))
+
+``build.write`` writes ``build/gds/NAME.gds``. Sizes are integers in nm. Every
+generator refuses a size outside its range with a ``ValueError`` that names
+the parameter and the range, for example ``units must be 4 to 32, got 36``.
+
+Every port is a text label on its metal with datatype 25, in the top cell, as
+``signoff`` expects. A port that is a ring (``SUB``) is labelled on the ring.
+
+Guard ring
+----------
+
+``guard_ring(layout, name, inner_width, inner_height)`` draws a lone closed
+ptap ring: Activ under pSD, one contact row along all four sides and Metal1
+over its whole length, labelled ``SUB``. The inside may be 2 to 500 um a side.
+Inside the other generators the ring is drawn by ``guard_ring.ring_around``,
+800 nm clear of the contents.
+
+.. image:: images/guard_ring_s.png
+   :width: 60%
+
+Ballasted HBT arrays
+--------------------
+
+``hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)``
+places npn13G2 fingers (one 0.07 x 0.9 um emitter each) at a pitch of 6.3 um,
+where their substrate ties abut, and puts an rppd ballast in each emitter. The
+ballasts sit in one row under the fingers with a shorted dummy strip at each
+end, and Metal2 fan-in tracks carry each emitter to its strip.
+``hbt_array_bb`` is the same with the ballast in each base (default 0.5 x 20
+um, 10.4 kohm) and the emitters joined on Metal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``fingers``
+     - 2 to 16
+   * - ``ballast_width``
+     - 500 to 5000 nm, a multiple of 10 nm
+   * - ``ballast_length``
+     - 500 to 50000 nm, a multiple of 10 nm
+
+The ports are C, B and E, and SUB on the ring. The emitter or base of finger
+k is labelled ``EFk`` or ``BFk``, so that a bench can probe each finger on the
+extracted netlist.
+
+.. image:: images/hbt_array_eb_x4.png
+   :width: 80%
+
+.. image:: images/hbt_array_bb_x4.png
+   :width: 80%
+
+The emitter ballast is 499 ohm, which drops 250 mV at 0.5 mA a finger. The
+base ballast only degenerates a finger by R/beta, about 21 ohm against 1/gm of
+62 ohm at 0.5 mA and 85 C, so use the emitter-ballasted array where the
+current share matters.
+
+HBT pairs
+---------
+
+``hbt_pair_cc(layout, name, fingers, ratio=1)`` draws two npn13G2 devices, A
+and B, in common-centroid order with a dummy at each row end: AB for one
+finger a side, ABBA for two, and ABBA over BAAB for four. With a ratio of 8 or
+24 (one finger only), A is the single unit at the centre of a 3 x 3 or 5 x 5
+block of B units, as the PTAT core needs. The ports are CA, BA, EA, CB, BB, EB
+and SUB.
+
+``hbt_pair_cn(layout, name, fingers, units=None)`` adds a neutralising
+capacitor from each collector to the opposite base and joins the emitters in
+E. Each capacitor is ``units`` npn13G2 units with base and emitter tied, so it
+is a base-collector junction that follows the HBT corner. The default is three
+units a finger, which gives 5.59 fF a side at zero bias by the model card and
+6.3 fF on the extracted ``hbt_pair_cn_x1``. The units are mirrored about the
+pair (``D KB KA KB A B KA KB KA D`` for one finger), and every unit is inside
+the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``fingers``
+     - 1, 2 or 4
+   * - ``ratio``
+     - 1, 8 or 24, and 8 or 24 only with one finger
+   * - ``units``
+     - 1 to 24, a multiple of 2 for four fingers (two rows)
+
+Rows alternate upright and mirrored, so that their substrate ties abut and two
+rows share the channel between them. Metal2 tracks run over the ties, with
+Metal1 drops from collectors and bases and Metal3 drops from the emitters. The
+A and B nets take mirrored tracks in the two halves of the row and cross over
+at the centre line. The first drawing of ``hbt_pair_cn_x1``, with the tracks
+next to the emitter pads and no crossover, gave side A 0.98 fF more than side
+B. The drawn cell gives under 0.001 fF (runs of the ``cn_cap`` bench at the
+typical corner while the cell was drawn).
+
+The dummies have base and emitter on SUB and the collector open. With the
+dummy collectors tied to the ring too, Magic had not finished extracting any of
+the seven pair cells when ``signoff`` gave up on it. A copy of
+``hbt_pair_cc_x1`` with only the collector ties removed was extracted in 1 s.
+A dummy carries no current, so the open collector costs nothing electrically.
+
+.. image:: images/hbt_pair_cc_x4.png
+   :width: 80%
+
+.. image:: images/hbt_pair_cc_r8.png
+   :width: 80%
+
+.. image:: images/hbt_pair_cn_x1.png
+   :width: 100%
+
+Resistor arrays
+---------------
+
+``res_array(layout, name, units, width=1000, length=5000)`` draws rppd strips
+in one row, split into two resistors A and B in ABBA order, each the series
+chain of its ``units`` / 2 strips. Metal3 tracks past the heads chain the
+strips, and a dummy strip at each end has both heads on the ring. The ports
+are A1, A2, B1, B2 and SUB. A 1 x 5 um strip is 1362 ohm by the kit's sheet
+and head resistance, so ``res_array_x8`` gives two 5.45 kohm resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``units``
+     - 4 to 32, a multiple of 4
+   * - ``width``
+     - 500 to 5000 nm, a multiple of 10 nm
+   * - ``length``
+     - 1000 to 50000 nm, a multiple of 10 nm
+
+.. image:: images/res_array_x8.png
+   :width: 80%
+
+Capacitor banks
+---------------
+
+``cap_bank(layout, name, units, unit_size=10000)`` draws cap_cmim units of
+``unit_size`` square on a 2 um space, in two rows inside a ring of dummy
+units. The top row repeats ABBA and the bottom row is its complement, so A and
+B share a centroid. For 2 units and multiples of 8, a half turn of the bank
+maps A onto B, wiring included. The dummies have both plates on SUB. TA and TB
+are the top plates, on TopMetal2 tracks that leave the cell on the left and
+right, and BOT is the common bottom plate, with Metal4 leads out to both
+sides. Keep the bottom plate on the quiet or low-impedance side, because it
+carries most of the parasitic capacitance to the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``units``
+     - 2 to 16, 2 or a multiple of 4
+   * - ``unit_size``
+     - 8000 to 30000 nm, a multiple of 10 nm
+
+A 10 x 10 um unit is 151.6 fF by the kit's area and edge capacitance (1.5
+fF/um2 and 0.04 fF/um). The TopMetal2 tracks of A and B run side by side over
+the units, which couples TA to TB by 13.3 fF in ``cap_bank_x8``.
+
+.. image:: images/cap_bank_x8.png
+   :width: 70%
+
+MOS mirrors
+-----------
+
+``mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=1000)``
+draws an sg13_lv_nmos or sg13_lv_pmos mirror in one row of two-finger units
+that share a drain. The diode-connected input has ``units`` units and the
+output ``ratio`` times as many, in an order that reads the same from both ends
+(BBABB for ratio 4), so both devices share one centroid. A dummy finger at each
+end has its gate on the source. The ports are IN (input drain and every gate)
+and OUT on Metal2, S (sources) on Metal1, and SUB on the ptap ring of the nmos
+mirror. The pmos mirror sits in one NWell with an ntap ring that the source
+bar ties to S, and it has no substrate tie of its own, so keep a ptap nearby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``polarity``
+     - ``"n"`` or ``"p"``
+   * - ``ratio``
+     - 1 to 8
+   * - ``units``
+     - 1 to 4, even where the ratio is odd
+   * - ``width``
+     - 1000 to 10000 nm per finger, a multiple of 10 nm
+   * - ``length``
+     - 500 to 5000 nm, a multiple of 10 nm
+
+At a length of 1 um the sg13_lv_nmos output current rises about 29% from 0.3 V
+to 1.2 V across the output device, so the nmos mirrors carry a large
+systematic error at high output voltage (see the table below). Use a longer
+length or a cascode where the output swings more than a few hundred mV.
+
+.. image:: images/mos_mirror_n4.png
+   :width: 80%
+
+.. image:: images/mos_mirror_p4.png
+   :width: 80%
+
+Swept cells and their figures
+-----------------------------
+
+The figures below come from ``signoff run signoff/primitives.toml`` inside
+``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. Areas and wiring
+capacitance are Magic's, from the extracted netlists, and every row was
+simulated on those netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+   * - ``guard_ring_s``, ``_m``, ``_l``
+     - 127.24, 452.84, 1291.24
+     - 0
+   * - ``hbt_array_eb_x2``, ``_x4``, ``_x8``
+     - 226.45, 431.76, 910.41
+     - 5.64, 12.21, 29.43
+   * - ``hbt_array_bb_x2``, ``_x4``, ``_x8``
+     - 517.69, 954.08, 1894.90
+     - 13.93, 24.62, 50.70
+   * - ``hbt_pair_cc_x1``, ``_x2``, ``_x4``
+     - 342.33, 493.78, 705.24
+     - 3.94, 13.23, 29.33
+   * - ``hbt_pair_cc_r8``
+     - 858.61
+     - 26.71
+   * - ``hbt_pair_cn_x1``, ``_x2``, ``_x4``
+     - 730.41, 1285.81, 1967.76
+     - 21.97, 46.06, 83.30
+   * - ``res_array_x4``, ``_x8``, ``_x16``
+     - 150.23, 279.39, 480.03
+     - 8.38, 16.14, 31.63
+   * - ``cap_bank_x2``, ``_x4``, ``_x8``
+     - 1942.47, 2548.23, 3759.75
+     - 24.73, 41.41, 69.20
+   * - ``mos_mirror_n1``, ``_n4``
+     - 146.40, 170.77
+     - 13.44, 16.78
+   * - ``mos_mirror_p1``, ``_p4``
+     - 157.12, 182.04
+     - 11.04, 14.10
+
+Each row holds at the typical, slow and fast corners. A row with mismatch
+samples gives the mean less and plus 3 sigma of 20 samples, and the others the
+nominal figure. Only ``ballast_share`` belongs to the specification. The other
+limits are the project's own, and their reasons stand beside them in
+``signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - what it measures
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``ballast_share``
+     - worst finger above the mean, ``hbt_array_eb_x4``, 0.5 mA a finger, 85 C
+     - at most 10%
+     - 3.87%
+     - 3.90%
+     - 3.83%
+   * - ``bb_share``
+     - the same on ``hbt_array_bb_x4``
+     - at most 20%
+     - 14.77%
+     - 13.02%
+     - 16.14%
+   * - ``cc_offset_x1``
+     - VBE of A less B, diode-connected at 100 uA, ``hbt_pair_cc_x1``
+     - within 20 mV
+     - -13.03 to 11.57 mV
+     - -10.75 to 9.54 mV
+     - -15.11 to 13.42 mV
+   * - ``cc_offset_x4``
+     - the same on ``hbt_pair_cc_x4``
+     - within 10 mV
+     - -5.59 to 6.20 mV
+     - -4.37 to 4.85 mV
+     - -6.66 to 7.39 mV
+   * - ``cn_side_a``, ``cn_side_b``
+     - neutralising capacitance of ``hbt_pair_cn_x1`` at zero bias, 1 GHz
+     - 5.0 to 7.5 fF
+     - 6.298, 6.299 fF
+     - 6.679, 6.680 fF
+     - 5.904, 5.905 fF
+   * - ``cn_difference``
+     - side A less side B
+     - within 2 fF
+     - -1.23 to 1.37 fF
+     - -1.31 to 1.46 fF
+     - -1.14 to 1.27 fF
+   * - ``res_ratio_x4``, ``_x8``, ``_x16``
+     - resistance of A over B, less one
+     - within 4%, 3%, 2%
+     - -2.71 to 2.42%, -2.06 to 2.15%, -1.38 to 0.96%
+     - the same within 0.01%
+     - the same within 0.01%
+   * - ``cap_ratio_x2``, ``_x4``, ``_x8``
+     - capacitance of A over B, less one
+     - within 0.65%, 0.5%, 0.35%
+     - -0.48 to 0.40%, -0.29 to 0.37%, -0.24 to 0.22%
+     - the same within 0.01%
+     - the same within 0.01%
+   * - ``cap_bank_x8_a``
+     - capacitance of A in ``cap_bank_x8``, 1 MHz
+     - 545 to 680 fF
+     - 612.8 fF
+     - 672.7 fF
+     - 552.9 fF
+   * - ``mirror_n4_low``, ``_high``
+     - ``mos_mirror_n4`` output over four times its 40 uA input, less one, output 0.3 V from ground and 0.3 V from the supply
+     - -16 to 4%, 9 to 34%
+     - -9.68 to -0.13%, 17.06 to 28.28%
+     - -13.57 to -2.31%, 12.17 to 25.39%
+     - -6.58 to 1.73%, 20.70 to 30.47%
+   * - ``mirror_n4_match``
+     - the same with the output at the input's voltage
+     - within 9%
+     - -5.48 to 4.62%
+     - -6.60 to 5.50%
+     - -4.70 to 3.99%
+   * - ``mirror_p4_low``, ``_high``
+     - ``mos_mirror_p4`` at 20 uA in, as for the nmos
+     - -7.5 to 0%, -1.5 to 7%
+     - -4.83 to -1.56%, 1.23 to 4.73%
+     - -5.53 to -1.82%, 0.46 to 4.41%
+     - -4.28 to -1.27%, 1.97 to 5.22%
+   * - ``mirror_p4_match``
+     - the same with the output at the input's voltage
+     - within 3.5%
+     - -1.47 to 1.98%
+     - -1.65 to 2.25%
+     - -1.36 to 1.81%
+
+The ratio 1 mirrors have rows of their own, with the same limits as the ratio
+4 mirrors of their polarity.
+
+The checks of a figure against a hand calculation are tests. One junction
+unit is 1.8625 fF at zero bias by the npn13G2 model card (cbco, cjc and cjep at
+Nx = 1), and the ``cn_cap`` bench gives 3 x 1.8625 = 5.5875 fF on the schematic
+of ``hbt_pair_cn_x1`` (``tests/test_hbt_pair.py``). The ``res_ratio_x8`` bench
+gives four 1 x 5 um strips as 5449 ohm on the schematic, as the kit's sheet and
+head resistance do (``tests/test_res_array.py``). The sigmas of the sampled rows
+follow the kit's mismatch models: VT x 0.1 x sqrt(2/n) for the pairs, and 1%
+over the square root of the unit area in um2 for the cmim units.
+
+The kit's PCells
+----------------
+
+The kit's PCells draw broken devices without a warning for some sizes, and
+every generator keeps clear of them. A MOS finger under 0.3 um that is no
+multiple of 10 nm gets no contacts, so widths and lengths are multiples of 10
+nm and at least 1 um and 0.5 um. An rppd with an even number of bends and a
+``ps`` of 0.4 um or more is drawn wrong, so every resistor is a straight strip
+(``b = 0``). The cmim PCell takes sides of 1.14 um or more and at most 8 pF,
+and the largest unit (30 um square) is 1.35 pF.
+
+The ring check
+--------------
+
+LVS cannot see a missing guard ring, because Magic takes the substrate as one
+node. ``python3 -m pencillayout.checks.rings [GDS ...] [--hbt GDS ...]`` finds
+every npn13G2 by its emitter window, junction units included, and passes a
+device only where a closed ptap ring (Activ and pSD outside NWell, contacts
+along the whole ring, Metal1 over it, a label on it) encloses the device and
+its own tie. A device's own tie is never taken for a ring. The ring must lie
+within 20 um of the device's N+ Activ (SG13G2 Layout Rules, section 7.2,
+LU.b), because the npn13G2 tie carries no contact. The check prints one line
+for each ring and each device, and exits non-zero on a missing, open or
+distant ring, an unreadable or missing GDS, or a file after ``--hbt`` that
+holds no npn13G2. ``make rings`` gives it every built ``hbt_*`` cell after
+``--hbt`` and the lone guard rings before it.
