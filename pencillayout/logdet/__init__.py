@@ -1,0 +1,1 @@
+"""Successive-detection log power detector."""

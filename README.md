@@ -59,14 +59,18 @@ The `ballast_share` row is the specification's, in the locked `signoff/primitive
 
 The lone guard rings are not through LVS, because `signoff` refuses a schematic with no device. The ring check stands in for them, and `signoff/pending` holds the row.
 
+## Detector study
+
+The detector is not drawn yet. `doc/logdet_study.rst` gives the chosen limiting chain and how it was found. `python3 -m pencillayout.logdet.sizing --table` writes the sizing table `pencillayout/logdet/sizing_table.txt` from the npn13G2 table, which `python3 -m pencillayout.logdet.characterise` writes. `python3 -m pencillayout.measure.conformance CURVE.csv` fits a swept curve with the header `pin_dbm,vout_v,idd_ma` and prints the conformance figures, and `--pair CURVE_1GHZ.csv CURVE_6GHZ.csv` prints the intercept shift. The cross-checks of the sizing model against ngspice run in `tests/test_sizing.py`, and they take about ten minutes of the pytest run.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `pencillayout/` | the package: `tech.py` (layers and rules), `leaves.py` (kit PCells), `draw.py` (shared helpers), `primitives/`, `measure/`, `checks/` |
+| `pencillayout/` | the package: `tech.py` (layers and rules), `leaves.py` (kit PCells), `draw.py` (shared helpers), `primitives/`, `measure/` (post scripts, the conformance fit), `checks/` (the ring check), `logdet/` (the detector's sizing model, successive-detection model, npn13G2 table and study netlists) |
 | `layout/` | one KLayout entry script a cell |
 | `xschem/` | one schematic a cell |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | `primitives.toml`, the locked limits files and `pending` |
 | `tests/` | pytest suites, own inputs in `tests/cases/`, fault patches in `tests/faults/`, known misses in `tests/misses` |
-| `doc/` | the user guide to the primitives (`primitives.rst`, with its pictures and their script in `images/`) and the design review table |
+| `doc/` | the user guide to the primitives (`primitives.rst`, with its pictures and their script in `images/`), the detector sizing study (`logdet_study.rst`) and the design review table |
