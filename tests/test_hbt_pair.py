@@ -72,8 +72,8 @@ def test_zero_bias_unit_by_hand():
 
 
 @pytest.fixture(scope="module")
-def schematic_run(tmp_path_factory):
-    return schematic_bench.run("cn_cap", "hbt_pair_cn_x1", str(tmp_path_factory.mktemp("cn_cap")))
+def schematic_run():
+    return schematic_bench.run("cn_cap", "hbt_pair_cn_x1")
 
 
 def test_neutralising_capacitance_against_hand(schematic_run):

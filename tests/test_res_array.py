@@ -53,10 +53,10 @@ def test_units_out_of_range(units, message):
         res_array.strip_order(units)
 
 
-def test_resistance_against_hand(tmp_path):
+def test_resistance_against_hand():
     # four 1 x 5 um strips in series, by the kit's sheet and head resistance
     hand = 4 * ballast_ohm(1000, 5000)
-    figures = schematic_bench.run("res_ratio_x8", "res_array_x8", str(tmp_path))
+    figures = schematic_bench.run("res_ratio_x8", "res_array_x8")
     print(f"hand {hand:.1f} ohm, simulated {figures['ra_ohm']:.1f} ohm")
     assert figures["ra_ohm"] == pytest.approx(hand, rel=0.01)
     assert abs(figures["ratio_error_pct"]) < 1e-6

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from pencillayout.logdet import successive
+from pencillayout.logdet import spice, successive
 from pencillayout.measure import conformance
 
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "npn13g2_table.csv")
@@ -51,14 +51,15 @@ class Corner:
     vdd: float
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", "tt", 1.5),
-    "slow": Corner("slow", "wcs", "wcs", 1.35),
-    "fast": Corner("fast", "bcs", "bcs", 1.65),
-    # crossings of transistors against passives, both at 1.5 V
-    "fast_hbt": Corner("fast_hbt", "bcs", "wcs", 1.5),
-    "slow_hbt": Corner("slow_hbt", "wcs", "bcs", 1.5),
-}
+def _corners():
+    """The corners of the study runner, by the HBT and rppd sections they load."""
+    hbt = {"hbt_typ": "tt", "hbt_wcs": "wcs", "hbt_bcs": "bcs"}
+    res = {"res_typ": "tt", "res_wcs": "wcs", "res_bcs": "bcs"}
+    return {name: Corner(name, hbt[corner.hbt], res[corner.res], corner.vdd)
+            for name, corner in spice.CORNERS.items()}
+
+
+CORNERS = _corners()
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
@@ -478,11 +479,12 @@ def wiring_allowance(design, table=None, offset_db=0.0, keep_db=0.0, step_f=0.25
 TABLE_OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing_table.txt")
 
 
-def load_geometry(load_ohm, width_nm=1000, sheet=RPPD_SHEET["tt"], head=70e-6):
-    """rppd strip length in nm that gives `load_ohm` at the typical sheet, as hbt_array reckons it."""
-    width_m = width_nm * 1e-9
-    length_m = (load_ohm - head / width_m) * (width_m + 6e-9) / sheet
-    return width_nm, int(round(length_m * 1e9 / 10)) * 10
+def load_geometry(load_ohm):
+    """rppd strip of the stage load: width and length in nm, by the study netlist's formula."""
+    from pencillayout.logdet import netlist
+
+    length_nm = netlist.load_length_m(load_ohm) * 1e9
+    return int(round(netlist.LOAD_WIDTH_M * 1e9)), int(round(length_nm / 10)) * 10
 
 
 def sizing_lines(design=None, offset_db=None, table=None):
