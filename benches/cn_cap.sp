@@ -1,37 +1,59 @@
 * neutralising capacitance of hbt_pair_cn_x1
 
-* Collectors and bases sit at one level, as in a DC-coupled chain, so the
-* junction units are at zero bias. The tail node is held by a large capacitor
-* so that only the cross capacitance carries current between the sides.
+* Collectors and bases sit at one level, so the junction units are at zero
+* bias. The pair's tail is left open and its emitter is held by a large
+* capacitor, so both halves sit at zero bias too. Their bias does not enter
+* the cross capacitance.
 XDUT CA BA CB BB E 0 hbt_pair_cn_x1
 VDD VDD 0 {vdd}
 VMID MID VDD -0.3
-VCA CA MID 0 AC 0
-VCB CB MID 0
-VBA BA MID 0 AC 0
-VBB BB MID 0 AC 1
-IE E 0 0.5m
-CE E 0 1
+VCA CA MID 0 sin(0 0 1g)
+VCB CB MID 0 sin(0 0 1g)
+VBA BA MID 0 sin(0 0 1g)
+VBB BB MID 0 sin(0 0 1g)
+CE E MID 1
+
+* An npn13G2 with its base-emitter junction near zero bias does not converge
+* in ngspice's operating point at 24 C and above, and the self-heating model
+* then passes a NaN temperature to the gmin-stepping fallback, which fails in
+* about 3 of 1000 mismatch samples. Every device of this bench sits there, so
+* skip the operating point with uic from the known DC state, and take each
+* capacitance from the 1 GHz component of the current of a 1 mV sine.
+.ic v(VDD)={vdd} v(MID)={vdd-0.3} v(CA)={vdd-0.3} v(CB)={vdd-0.3} v(BA)={vdd-0.3}
++ v(BB)={vdd-0.3} v(E)={vdd-0.3}
 
 .control
-* each ac run makes a new plot, so carry the first side over as a variable
-ac lin 1 1g 1g
-let side_a = 1e15 * imag(i(vca)) / (2 * pi * 1e9)
-set side_a = "$&side_a"
-echo "cn_a_ff = $side_a"
+let omega = 2 * pi * 1e9
 
-alter VBB ac = 0
-alter VBA ac = 1
-ac lin 1 1g 1g
-let side_b = 1e15 * imag(i(vcb)) / (2 * pi * 1e9)
+* side A: sine on BB, current into CA
+alter @VBB[sin] = [ 0 1m 1g ]
+tran 2p 3n uic
+let product = i(vca) * cos(omega * time)
+meas tran charge_a integ product from=2n to=3n
+let side_a = 2e15 * charge_a / (omega * 1m * 1n)
+echo "cn_a_ff = $&side_a"
+
+* each tran makes a new plot, so carry side A over as a variable
+set side_a = "$&side_a"
+
+* side B: sine on BA, current into CB
+alter @VBB[sin] = [ 0 0 1g ]
+alter @VBA[sin] = [ 0 1m 1g ]
+tran 2p 3n uic
+let product = i(vcb) * cos(omega * time)
+meas tran charge_b integ product from=2n to=3n
+let side_b = 2e15 * charge_b / (omega * 1m * 1n)
 let diff = $side_a - side_b
 echo "cn_b_ff = $&side_b"
 echo "cn_diff_ff = $&diff"
 
-alter VBA ac = 0
-alter VCA ac = 1
-ac lin 1 1g 1g
-let node_a = -1e15 * imag(i(vca)) / (2 * pi * 1e9)
+* collector A: sine on CA, everything else held
+alter @VBA[sin] = [ 0 0 1g ]
+alter @VCA[sin] = [ 0 1m 1g ]
+tran 2p 3n uic
+let product = -i(vca) * cos(omega * time)
+meas tran charge_c integ product from=2n to=3n
+let node_a = 2e15 * charge_c / (omega * 1m * 1n)
 echo "collector_a_ff = $&node_a"
 .endc
 .end

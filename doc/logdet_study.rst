@@ -267,9 +267,11 @@ Each dB of droop moves the shift by about 4.8 dB, and every fF on a collector
 adds droop. The model, with the offset, keeps the 0.5 dB margin for collector
 wiring of 4.25 to 6.0 fF, and stays inside the 2 dB row from 0.75 to 6.75 fF.
 The extracted ``hbt_pair_cn_x1`` alone adds about 5.7 fF to each collector
-against its schematic (the ``cn_cap`` bench reads 18.1 fF on collector A
+against its schematic (the ``cn_cap`` bench read 18.1 fF on collector A
 against 12.4 fF at the typical corner), so the routing to the loads and to the
-next stage has almost nothing left. The neutralisation must be set again on
+next stage has almost nothing left. With the dummy collectors tied to the
+ring, as the pair is now drawn, the cell adds 6.06 fF (17.99 against 11.93 fF
+from the same bench with the pair unbiased, typical corner). The neutralisation must be set again on
 the extracted detector, as the plan requires, and the buffered stage is the
 fallback if the routed collectors carry more than about 6 fF.
 

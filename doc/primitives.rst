@@ -123,11 +123,16 @@ next to the emitter pads and no crossover, gave side A 0.98 fF more than side
 B. The drawn cell gives under 0.001 fF (runs of the ``cn_cap`` bench at the
 typical corner while the cell was drawn).
 
-The dummies have base and emitter on SUB and the collector open. With the
-dummy collectors tied to the ring too, Magic had not finished extracting any of
-the seven pair cells when ``signoff`` gave up on it. A copy of
-``hbt_pair_cc_x1`` with only the collector ties removed was extracted in 1 s.
-A dummy carries no current, so the open collector costs nothing electrically.
+Every terminal of a dummy is tied to the ring, the collector by a Metal1
+strip at the height of the collector strip, drawn like the base tie, so that
+the end devices have a collector beside them that drains stray carriers.
+``signoff extract`` takes about 2 s for each of the seven pair cells. LVS
+drops a device whose terminals all sit on one net, so the dummies are counted
+by ``tests/test_hbt_pair.py`` instead, which compares the npn13G2 instances in
+each built pair with the generator's arrangement. Tying the dummy collectors
+adds about 0.35 fF to each collector of ``hbt_pair_cn_x1`` at the typical
+corner (``collector_a_ff`` of the ``cn_cap`` bench, 18.1 fF with them open and
+18.4 fF tied, both with the pair biased).
 
 .. image:: images/hbt_pair_cc_x4.png
    :width: 80%

@@ -1,10 +1,27 @@
 """Pair arrangements and the neutralising capacitance."""
 
+import os
+import re
+
+import klayout.db as db
 import pytest
 
 import schematic_bench
 from pencillayout.primitives import hbt_pair
 from pencillayout.primitives.hbt_array import FINGER_PITCH
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Built pair cells and the arrangement each layout script asks for
+PAIR_CELLS = {
+    "hbt_pair_cc_x1": {"fingers": 1},
+    "hbt_pair_cc_x2": {"fingers": 2},
+    "hbt_pair_cc_x4": {"fingers": 4},
+    "hbt_pair_cc_r8": {"fingers": 1, "ratio": 8},
+    "hbt_pair_cn_x1": {"fingers": 1, "units": 3},
+    "hbt_pair_cn_x2": {"fingers": 2, "units": 6},
+    "hbt_pair_cn_x4": {"fingers": 4, "units": 12},
+}
 
 # npn13G2 model card at Nx = 1 (cbco, cjc and cjep, each scaled by Nx * 0.25)
 CBCO = 2.36e-15 * 0.25
@@ -84,3 +101,65 @@ def test_neutralising_capacitance_against_hand(schematic_run):
     assert schematic_run["cn_a_ff"] == pytest.approx(hand, rel=0.01)
     assert schematic_run["cn_b_ff"] == pytest.approx(hand, rel=0.01)
     assert abs(schematic_run["cn_diff_ff"]) < 0.01
+
+
+def count_npn(path):
+    """npn13G2 PCell instances anywhere under the one top cell of a GDS file."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    layout = db.Layout()
+    layout.read(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    count = 0
+    instances = tops[0].begin_instances_rec()
+    while not instances.at_end():
+        if re.fullmatch(r"npn13G2(\$\d+)?", instances.inst_cell().name):
+            count += 1
+        instances.next()
+    return count
+
+
+def arranged_devices(arguments):
+    rows = hbt_pair.arrangement(**arguments)
+    return sum(len(row) for row in rows), sum(row.count("D") for row in rows)
+
+
+@pytest.mark.parametrize("name", sorted(PAIR_CELLS))
+def test_every_device_drawn(name):
+    # LVS drops the dummies, whose terminals all sit on SUB, so count them here
+    path = os.path.join(REPO, "build", "gds", name + ".gds")
+    expected, dummies = arranged_devices(PAIR_CELLS[name])
+    found = count_npn(path)
+    print(f"{name}: {found} npn13G2 drawn, {expected} arranged ({dummies} dummies)")
+    assert found == expected
+
+
+def drawn_without_one_device(source, target):
+    """Copy of a built pair with its last npn13G2 instance deleted."""
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.top_cells()[0]
+    last = [inst for inst in top.each_inst() if inst.cell.name.startswith("npn13G2")][-1]
+    last.delete()
+    layout.write(target)
+
+
+def test_missing_device_is_counted(tmp_path):
+    source = os.path.join(REPO, "build", "gds", "hbt_pair_cn_x1.gds")
+    target = str(tmp_path / "short.gds")
+    drawn_without_one_device(source, target)
+    expected, _ = arranged_devices(PAIR_CELLS["hbt_pair_cn_x1"])
+    print(f"one device deleted: {count_npn(target)} against {expected}")
+    assert count_npn(target) == expected - 1
+
+
+def test_count_refuses_bad_files(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    print("garbled and missing files must raise")
+    with pytest.raises(RuntimeError):
+        count_npn(str(garbled))
+    with pytest.raises(FileNotFoundError):
+        count_npn(str(tmp_path / "missing.gds"))

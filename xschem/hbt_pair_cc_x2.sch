@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Common-centroid npn13G2 pair, two fingers a side in ABBA order, a dummy at each end (base and emitter on SUB, collector open).} -300 -260 0 0 0.3 0.3 {}
+T {Common-centroid npn13G2 pair, two fingers a side in ABBA order, a dummy at each end (every terminal on SUB).} -300 -260 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=CA}
 N -40 0 -20 0 {lab=BA}
 N 20 0 60 0 {lab=SUB}
@@ -23,12 +23,12 @@ C {lab_pin.sym} 180 -60 0 0 {name=l5c lab=CB}
 C {lab_pin.sym} 120 0 0 0 {name=l5b lab=BB}
 C {lab_pin.sym} 220 0 0 1 {name=l5s lab=SUB}
 C {lab_pin.sym} 180 70 0 1 {name=l5e lab=EB}
-N 340 -60 340 -30 {lab=DC[1:0]}
+N 340 -60 340 -30 {lab=SUB}
 N 280 0 300 0 {lab=SUB}
 N 340 0 380 0 {lab=SUB}
 N 340 30 340 70 {lab=SUB}
 C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=QD[1:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 -60 0 0 {name=l6c lab=DC[1:0]}
+C {lab_pin.sym} 340 -60 0 0 {name=l6c lab=SUB}
 C {lab_pin.sym} 280 0 0 0 {name=l6b lab=SUB}
 C {lab_pin.sym} 380 0 0 1 {name=l6s lab=SUB}
 C {lab_pin.sym} 340 70 0 1 {name=l6e lab=SUB}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Neutralised npn13G2 pair, two fingers a side (ABBA), six junction units a side from each collector to the opposite base (base and emitter tied), a dummy at each end.} -300 -260 0 0 0.3 0.3 {}
+T {Neutralised npn13G2 pair, two fingers a side (ABBA), six junction units a side from each collector to the opposite base (base and emitter tied), a dummy at each end with every terminal on SUB.} -300 -260 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=CA}
 N -40 0 -20 0 {lab=BA}
 N 20 0 60 0 {lab=SUB}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 500 -60 0 0 {name=l21c lab=CB}
 C {lab_pin.sym} 440 0 0 0 {name=l21b lab=BA}
 C {lab_pin.sym} 540 0 0 1 {name=l21s lab=SUB}
 C {lab_pin.sym} 500 70 0 1 {name=l21e lab=BA}
-N 660 -60 660 -30 {lab=DC[1:0]}
+N 660 -60 660 -30 {lab=SUB}
 N 600 0 620 0 {lab=SUB}
 N 660 0 700 0 {lab=SUB}
 N 660 30 660 70 {lab=SUB}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=QD[1:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 -60 0 0 {name=l22c lab=DC[1:0]}
+C {lab_pin.sym} 660 -60 0 0 {name=l22c lab=SUB}
 C {lab_pin.sym} 600 0 0 0 {name=l22b lab=SUB}
 C {lab_pin.sym} 700 0 0 1 {name=l22s lab=SUB}
 C {lab_pin.sym} 660 70 0 1 {name=l22e lab=SUB}

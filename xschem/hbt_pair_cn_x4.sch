@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Neutralised npn13G2 pair, four fingers a side (ABBA over BAAB), twelve junction units a side from each collector to the opposite base (base and emitter tied), a dummy at each row end.} -300 -260 0 0 0.3 0.3 {}
+T {Neutralised npn13G2 pair, four fingers a side (ABBA over BAAB), twelve junction units a side from each collector to the opposite base (base and emitter tied), a dummy at each row end with every terminal on SUB.} -300 -260 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=CA}
 N -40 0 -20 0 {lab=BA}
 N 20 0 60 0 {lab=SUB}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 500 -60 0 0 {name=l26c lab=CB}
 C {lab_pin.sym} 440 0 0 0 {name=l26b lab=BA}
 C {lab_pin.sym} 540 0 0 1 {name=l26s lab=SUB}
 C {lab_pin.sym} 500 70 0 1 {name=l26e lab=BA}
-N 660 -60 660 -30 {lab=DC[3:0]}
+N 660 -60 660 -30 {lab=SUB}
 N 600 0 620 0 {lab=SUB}
 N 660 0 700 0 {lab=SUB}
 N 660 30 660 70 {lab=SUB}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=QD[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 -60 0 0 {name=l27c lab=DC[3:0]}
+C {lab_pin.sym} 660 -60 0 0 {name=l27c lab=SUB}
 C {lab_pin.sym} 600 0 0 0 {name=l27b lab=SUB}
 C {lab_pin.sym} 700 0 0 1 {name=l27s lab=SUB}
 C {lab_pin.sym} 660 70 0 1 {name=l27e lab=SUB}

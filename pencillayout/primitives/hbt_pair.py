@@ -321,15 +321,14 @@ def _draw_pair(layout, name, rows, nets, mirrored):
     # ring around everything drawn so far
     outer = guard_ring.ring_around(cell, RING_CLEARANCE)
 
-    # Tie base and emitter of the dummies to the ring and leave the collectors
-    # open, because Magic does not finish extracting an npn13G2 whose collector
-    # is tied to the substrate
+    # tie every terminal of the dummies to the ring
     for row, x in dummies:
         y = router.row_y(row)
         sign = -1 if router.flipped(row) else 1
         ring_x = outer.left + 100 if x == 0 else outer.right - 100
-        low, high = sorted((y + sign * BASE_STRIP[1], y + sign * BASE_STRIP[3]))
-        draw.box(cell, tech.METAL1, min(x, ring_x), low, max(x, ring_x), high)
+        for strip in (BASE_STRIP, COLLECTOR_STRIP):
+            low, high = sorted((y + sign * strip[1], y + sign * strip[3]))
+            draw.box(cell, tech.METAL1, min(x, ring_x), low, max(x, ring_x), high)
         bottom, top = sorted((y + sign * BASE_STRIP[3], y + sign * EMITTER_PAD[1]))
         draw.box(cell, tech.METAL1, x - BRIDGE_HALF, bottom, x + BRIDGE_HALF, top)
     return cell
@@ -339,8 +338,8 @@ def hbt_pair_cc(layout, name, fingers, ratio=1):
     """Two matched npn13G2 devices in common-centroid order inside a guard ring.
 
     Device A has `fingers` fingers and device B `ratio` times as many. Ports:
-    CA, BA, EA and CB, BB, EB, and SUB (the ring, also the base and emitter of
-    every dummy).
+    CA, BA, EA and CB, BB, EB, and SUB (the ring, also every terminal of the
+    dummies).
     """
     rows = arrangement(fingers, ratio)
     nets = {"A": ("CA", "BA", "EA"), "B": ("CB", "BB", "EB")}

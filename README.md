@@ -50,7 +50,7 @@ Each bench is an ngspice deck in `benches/` that `signoff` runs on the extracted
 |---|---|---|
 | `share.sp`, `bb_share.sp` | `hbt_array_eb_x4`, `hbt_array_bb_x4` | worst finger current above the mean |
 | `cc_offset.sp`, `cc_offset_x4.sp` | `hbt_pair_cc_x1`, `_x4` | VBE offset, each side diode-connected at 100 uA |
-| `cn_cap.sp` | `hbt_pair_cn_x1` | neutralising capacitance of each side at zero bias, their difference, and all the capacitance on one collector |
+| `cn_cap.sp` | `hbt_pair_cn_x1` | neutralising capacitance of each side at zero bias, their difference, and all the capacitance on one collector, from the 1 GHz component of a transient |
 | `res_ratio_x4.sp`, `_x8`, `_x16` | `res_array_*` | ratio error of A to B, and the resistance of A |
 | `cap_ratio.sp` | `cap_bank_*` | capacitance of A and B, their ratio error, and the coupling between the top plates |
 | `mirror_n.sp`, `mirror_p.sp` | `mos_mirror_*` | current error with the output near either rail and at the input's voltage |
