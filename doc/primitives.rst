@@ -38,7 +38,10 @@ Guard ring
 
 ``guard_ring(layout, name, inner_width, inner_height)`` draws a lone closed
 ptap ring: Activ under pSD, one contact row along all four sides and Metal1
-over its whole length, labelled ``SUB``. The inside may be 2 to 500 um a side.
+over its whole length, labelled ``SUB``. ``inner_width`` and ``inner_height``
+are whole nm from 2000 to 500000 on the 5 nm drawing grid, because the ring's
+corners land on them. Any other value, a float or text included, is refused
+with a message that names the parameter.
 Inside the other generators the ring is drawn by ``guard_ring.ring_around``,
 800 nm clear of the contents.
 

@@ -8,7 +8,8 @@ from pencillayout.primitives import hbt_array
 @pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
                                   "bb_fingers_16", "bb_length_50000", "cc_fingers_4", "cc_ratio_24",
                                   "cn_units_1", "cn_units_24", "res_units_4", "res_units_32", "res_width_500",
-                                  "res_length_50000", "ring_2000", "ring_500000"])
+                                  "res_length_50000", "ring_2000", "ring_500000",
+                                  "ring_width_19465"])
 def test_bound_is_accepted(verdicts, name):
     print("at the bound", name, verdicts[name])
     assert verdicts[name][0] == "ACCEPT"
@@ -27,7 +28,14 @@ def test_bound_is_accepted(verdicts, name):
     ("res_width_495", "width must be 500 to 5000"), ("res_width_505", "width must be a multiple of 10"),
     ("res_width_5005", "width must be 500 to 5000"), ("res_length_995", "length must be 1000 to 50000"),
     ("res_length_50005", "length must be 1000 to 50000"),
-    ("ring_1995", "inner size"), ("ring_500005", "inner size")])
+    ("ring_1995", "inner_width must be 2000 to 500000"),
+    ("ring_500005", "inner_width must be 2000 to 500000"),
+    ("ring_height_1995", "inner_height must be 2000 to 500000"),
+    ("ring_height_500005", "inner_height must be 2000 to 500000"),
+    ("ring_width_19464", "inner_width must be a multiple of 5 nm"),
+    ("ring_height_2002", "inner_height must be a multiple of 5 nm"),
+    ("ring_width_float", "inner_width must be a whole number, got 19465.0"),
+    ("ring_height_text", "inner_height must be a whole number, got '2000'")])
 def test_past_the_bound_is_rejected(verdicts, name, parameter):
     print("past the bound", name, verdicts[name])
     verdict, message = verdicts[name]

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from pencillayout import draw, tech
+from pencillayout.primitives.sizes import check_range
 
 # Activ width of the ring: one contact with 140 nm of Activ either side
 RING_WIDTH = 440
@@ -77,7 +78,13 @@ def ring_around(cell, clearance, contents=None, **options):
 
 
 def guard_ring(layout, name, inner_width, inner_height):
-    """A lone guard ring cell with an empty inside of the given size in nm."""
+    """A lone guard ring cell with an empty inside of the given size in nm.
+
+    Both sides are whole nm on the 5 nm drawing grid, because the ring's
+    corners land on them.
+    """
+    check_range("inner_width", inner_width, (MIN_INNER, MAX_INNER), tech.GRID, " nm")
+    check_range("inner_height", inner_height, (MIN_INNER, MAX_INNER), tech.GRID, " nm")
     cell = layout.create_cell(name)
-    add_ring(cell, db.Box(0, 0, int(inner_width), int(inner_height)))
+    add_ring(cell, db.Box(0, 0, inner_width, inner_height))
     return cell

@@ -4,7 +4,9 @@
 def check_range(name, value, bounds, step=None, unit=""):
     """Refuse a value outside [low, high], or off its step, naming the parameter."""
     low, high = bounds
-    if not isinstance(value, int) or not low <= value <= high:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if not low <= value <= high:
         raise ValueError(f"{name} must be {low} to {high}, got {value}")
     if step and value % step:
         raise ValueError(f"{name} must be a multiple of {step}{unit}, got {value}")
