@@ -6,8 +6,13 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
+BASE_PYTHON := $(shell command -v python3)
+# The tests, the ring check and signoff's post scripts call python3, so the
+# virtual environment comes first on the path
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
 SCHEMATICS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -15,7 +20,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 LIBRARY := $(wildcard pencillayout/*.py pencillayout/*/*.py)
 
-.PHONY: all layouts netlists check test rings signoff images clean
+.PHONY: all layouts netlists venv check test rings signoff images clean
 
 all: layouts netlists
 
@@ -36,7 +41,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD)/netlist) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-check: all
+# Python packages the project imports, in a virtual environment of its own
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@$(BASE_PYTHON) -c 'import ensurepip, venv' 2>/dev/null || \
+	  { echo "$(BASE_PYTHON) has no venv module; install python3-venv"; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+check: all venv
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
@@ -45,21 +60,21 @@ check: all
 	echo "== tests/misses"; cat tests/misses; \
 	exit $$status
 
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 # Every HBT cell must hold npn13G2 devices, each in its ring. On the lone
 # guard rings the ring check stands in for LVS.
-rings: layouts
+rings: layouts venv
 	$(PYTHON) -m pencillayout.checks.rings $(filter $(BUILD)/gds/guard_ring_%,$(GDS)) \
 	  --hbt $(filter $(BUILD)/gds/hbt_%,$(GDS))
 
-signoff: all
+signoff: all venv
 	signoff run signoff/primitives.toml 2>&1 | tee $(BUILD)/signoff-primitives.txt; \
 	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $(BUILD)/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # pictures for doc/primitives.rst, committed beside their script
-images: layouts
+images: layouts venv
 	$(PYTHON) doc/images/render.py
 
 clean:

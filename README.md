@@ -11,7 +11,16 @@ On a machine with the tools below, two commands do everything:
 | `make` | builds every layout (`build/gds/CELL.gds`) and every schematic netlist (`build/netlist/CELL.spice`) from source |
 | `make check` | runs the pytest suites, the ring check on every HBT cell and lone guard ring, and `signoff run signoff/primitives.toml`, then prints `signoff/pending` and `tests/misses` |
 
-`make check` fails when any of the three fails. CI runs `bash .ci/run`, which installs the Python packages in `requirements.txt` (and `make` and `patch` from Debian where they are missing) and then calls `make check`.
+`make check` fails when any of the three fails.
+
+The Python packages in `requirements.txt` live in a virtual environment under `build/venv`, which `make check` creates on its first run with `python3 -m venv` and fills with pip. You can make it alone with `make venv`. The Makefile puts `build/venv/bin` first on the path of every tool it starts, so the tests, the ring check and the benches' post scripts all run in it. On Debian the system Python refuses a plain `pip install` ("externally-managed-environment"), and it cannot make a virtual environment until python3-venv is installed:
+
+```
+sudo apt-get install python3-venv
+make check
+```
+
+CI runs `bash .ci/run`, which installs `make`, `patch` and `python3-venv` from Debian where they are missing, makes the virtual environment and then calls `make check`. It works with an empty HOME, because it points HOME at `build/home` when there is none it can write.
 
 ## Tools
 
