@@ -390,7 +390,7 @@ def test_pair_needs_two_files(tmp_path):
 # Successive-detection model
 
 def test_three_stage_model_curve():
-    # the least-squares line gives 36 dB here, where a minimax line credits 40
+    # the least-squares line gives 36 dB here, where a minimax line credits 38
     from pencillayout.logdet import successive
     print("three 9.7 dB stages on -70 to +6 dBm")
     pin, vout = successive.reference_curve()
