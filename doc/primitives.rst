@@ -403,10 +403,18 @@ node. ``python3 -m pencillayout.checks.rings [GDS ...] [--hbt GDS ...]`` finds
 every npn13G2 by its emitter window, junction units included, and passes a
 device only where a closed ptap ring (Activ and pSD outside NWell, contacts
 along the whole ring, Metal1 over it, a label on it) encloses the device and
-its own tie. A device's own tie is never taken for a ring. The ring must lie
-within 20 um of the device's N+ Activ (SG13G2 Layout Rules, section 7.2,
-LU.b), because the npn13G2 tie carries no contact. The check prints one line
-for each ring and each device, and exits non-zero on a missing, open or
-distant ring, an unreadable or missing GDS, or a file after ``--hbt`` that
-holds no npn13G2. ``make rings`` gives it every built ``hbt_*`` cell after
-``--hbt`` and the lone guard rings before it.
+its own tie. A device's own tie is never taken for a ring. Ptap that joins a
+ring to a tie is cut 700 nm outside TRANS, where the PCell's tie ends, and the
+ring beyond the cut is judged on its own. The ring must lie within 20 um of
+the device's N+ Activ (SG13G2 Layout Rules, section 7.2, LU.b), because the
+npn13G2 tie carries no contact. The check prints one line for each ring and
+each device, and exits non-zero on a missing, open or distant ring, an
+unreadable or missing GDS, or a file after ``--hbt`` that holds no npn13G2.
+``make rings`` gives it every built ``hbt_*`` cell after ``--hbt`` and the
+lone guard rings before it.
+
+You can notch the ring's Activ, add a tab to it or jog it a little, as long
+as a band at least 300 nm wide (one contact and its Activ enclosure) runs
+unbroken round the ring's rectangular frame, and a tab needs no contacts or
+Metal1. NWell over any of the ring's p+ Activ, or ring Activ outside pSD,
+fails the ring.

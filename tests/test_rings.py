@@ -39,6 +39,37 @@ CASES = [
     ("empty", 1, "no ptap ring in empty"),
     ("no_top", 1, "no top cell"),
     ("two_tops", 1, "2 top cells (ring_first, ring_second), expected one"),
+    ("ring_notch_shallow", 0, "ring_notch_shallow: ring 1 inner 10.000 x 10.000 um: pass"),
+    ("ring_notch_outer", 0, "ring_notch_outer: ring 1 inner 10.000 x 10.000 um: pass"),
+    ("ring_notch_inner", 0, "ring_notch_inner: ring 1 inner 10.000 x 10.000 um: pass"),
+    ("ring_notch_outer_over", 1,
+     "ring_notch_outer_over: ring 1 inner 10.000 x 10.000 um: fail (narrower than 0.300 um)"),
+    ("ring_notch_inner_over", 1,
+     "ring_notch_inner_over: ring 1 inner 10.000 x 10.000 um: fail (narrower than 0.300 um)"),
+    ("ring_notch_through", 1,
+     "ring_notch_through: ring 1 outer 10.880 x 10.880 um: fail (open, the ptap has a gap)"),
+    ("ring_notches_deep_first", 1,
+     "ring_notches_deep_first: ring 1 inner 10.000 x 10.000 um: fail (narrower than 0.300 um)"),
+    ("ring_notches_deep_last", 1,
+     "ring_notches_deep_last: ring 1 inner 10.000 x 10.000 um: fail (narrower than 0.300 um)"),
+    ("ring_notch_gap_over", 1,
+     "ring_notch_gap_over: ring 1 inner 10.000 x 10.000 um: fail (no contact over 1.010 um on the left side)"),
+    ("ring_notch_metal_cut", 1,
+     "ring_notch_metal_cut: ring 1 inner 10.000 x 10.000 um: fail (Metal1 missing on the right side)"),
+    ("ring_psd_notch", 1, "ring_psd_notch: ring 1 inner 10.000 x 10.000 um: fail (pSD missing on the ring)"),
+    ("ring_psd_edge", 1, "ring_psd_edge: ring 1 inner 10.000 x 10.000 um: fail (pSD missing on the ring)"),
+    ("ring_psd_cut", 1, "ring_psd_cut: ring 1 outer 10.880 x 10.880 um: fail (open, the ptap has a gap)"),
+    ("ring_nwell_part", 1, "ring_nwell_part: ring 1 inner 10.000 x 10.000 um: fail (NWell over the ring)"),
+    ("ring_nwell_edge", 1, "ring_nwell_edge: ring 1 inner 10.000 x 10.000 um: fail (NWell over the ring)"),
+    ("ring_nwell_across", 1,
+     "ring_nwell_across: ring 1 outer 10.880 x 10.880 um: fail (open, the ptap has a gap)"),
+    ("ring_tab", 0, "ring_tab: ring 1 inner 10.000 x 10.000 um: pass"),
+    ("ring_tab_no_side_contacts", 1,
+     "ring_tab_no_side_contacts: ring 1 inner 10.000 x 10.000 um: "
+     "fail (no contact over 10.280 um on the left side)"),
+    ("ring_tab_metal_cut", 1,
+     "ring_tab_metal_cut: ring 1 inner 10.000 x 10.000 um: fail (Metal1 missing on the right side)"),
+    ("ring_jog", 0, "ring_jog: ring 1 inner 10.000 x 10.000 um: pass"),
 ]
 
 
@@ -140,6 +171,23 @@ def test_wide_cut_beside_good_ring(cases):
     assert rings.main([cases["wide_cut_beside_good"]]) != 0
 
 
+@pytest.mark.xfail(strict=True, reason="the contact walk and the side names need a rectangular frame, "
+                   "and a jog of more than 140 nm on the 440 nm ring takes the ring off it")
+def test_wide_jog_ring(cases):
+    print("ring whose right side steps out 1 um over 4 um, contacts and Metal1 following it")
+    assert rings.main([cases["ring_jog_wide"]]) == 0
+
+
+@pytest.mark.parametrize("name, depth", [("ring_notch_outer", ring_cases.NOTCH_UNDER),
+                                         ("ring_notch_outer_over", ring_cases.NOTCH_OVER)])
+def test_notch_against_least_width(cases, name, depth):
+    _, found = rings.check_file(cases[name])
+    ring = found[0]
+    print(f"{name}: notch {depth} nm deep in the 440 nm ring, narrow {ring.narrow}")
+    assert ring.closed
+    assert ring.narrow == (ring_cases.RING_WIDTH - depth < rings.MIN_RING_WIDTH)
+
+
 def lines_with(text, part):
     return [line for line in text.splitlines() if part in line]
 
@@ -207,6 +255,25 @@ NPN_CASES = [
     ("npn_rows_overlapping", 0, 2, 2, [
         "npn_rows_overlapping: ring 1 inner 8.300 x 14.520 um: pass",
     ]),
+    ("npn_ring_notched", 0, 1, 1, [
+        "npn_ring_notched: ring 1 inner 8.300 x 8.710 um: pass",
+        "npn_ring_notched: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.075 um away: pass",
+    ]),
+    ("npn_ring_strapped", 0, 1, 1, [
+        "npn_ring_strapped: ring 1 inner 8.300 x 8.710 um: pass",
+        "npn_ring_strapped: npn13G2 at (0.000, 0.000) um: ring inner 8.300 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_array_strapped", 0, 3, 3, [
+        "npn_array_strapped: ring 1 inner 20.900 x 8.710 um: pass",
+        "npn_array_strapped: npn13G2 at (0.000, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+        "npn_array_strapped: npn13G2 at (6.300, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+        "npn_array_strapped: npn13G2 at (12.600, 0.000) um: ring inner 20.900 x 8.710 um, 5.030 um away: pass",
+    ]),
+    ("npn_ring_strapped_open", 1, 1, 0, [
+        "npn_ring_strapped_open: ring 1 outer 9.180 x 9.590 um: fail (open, the ptap has a gap)",
+        "npn_ring_strapped_open: npn13G2 at (0.000, 0.000) um: ring outer 9.180 x 9.590 um: "
+        "fail (ring open, the ptap has a gap)",
+    ]),
     ("window_alone", 1, 1, 0, ["window_alone: npn13G2 at (0.000, 0.000) um: fail (no ptap ring or tie around it)"]),
     ("windows_in_trans", 1, 1, 0, [
         "windows_in_trans: npn13G2 with 2 emitters at (0.000, 0.000) um: fail (no ptap ring or tie around it)",
@@ -228,7 +295,7 @@ def npn_cases(tmp_path_factory):
     print(f"klayout wrote the npn13G2 cases into {folder}: exit {result.returncode}")
     assert result.returncode == 0, result.stdout + result.stderr
     paths = {name: str(folder / f"{name}.gds") for name, *_ in NPN_CASES}
-    for name in ("ring_good", "garbled", "empty", "npn_ring_collector_over"):
+    for name in ("ring_good", "garbled", "empty", "npn_ring_collector_over", "npn_outside_unlabelled"):
         paths[name] = str(folder / f"{name}.gds")
     missing = [name for name, path in paths.items() if not os.path.isfile(path)]
     assert not missing, f"klayout wrote no {', '.join(missing)}\n{result.stdout}{result.stderr}"
@@ -269,6 +336,26 @@ def test_own_tie_is_never_a_ring(npn_cases):
         found = rings.find_rings(top)
         print(f"{name}: {len(found)} rings")
         assert found == []
+
+
+def test_strapped_tie_stays_a_tie(npn_cases):
+    for name, count in (("npn_ring_strapped", 1), ("npn_array_strapped", 3)):
+        layout, top = rings.read_top(npn_cases[name])
+        found, devices = rings.survey(top)
+        print(f"{name}: {len(found)} rings, {len(devices)} devices")
+        assert len(found) == 1
+        assert len(devices) == count
+        assert all(device.tie and device.ring is found[0] for device in devices)
+
+
+@pytest.mark.xfail(strict=True, reason="a device is judged by its innermost ring and every ring on its own, "
+                   "so the unlabelled inner ring fails the file; passing it would excuse a missing label")
+def test_good_ring_outside_unlabelled_ring(npn_cases, capsys):
+    result = rings.main(["--hbt", npn_cases["npn_outside_unlabelled"]])
+    output = capsys.readouterr().out
+    print(output)
+    assert lines_with(output, ": npn13G2 ")[0].endswith(": pass")
+    assert result == 0
 
 
 def test_devices_share_their_ring(npn_cases):

@@ -16,6 +16,15 @@ MAX_CONTACT_GAP = 1000
 # up to 1000 nm. A ring cut wider than that is not reported as a ring at all.
 OPEN_RING_BRIDGE = 500
 
+# The ring must keep one contact's width of Activ (160 nm and 70 nm either
+# side) all round. Notches that leave less fail, so a neck of Activ never
+# passes for a closed ring.
+MIN_RING_WIDTH = 300
+
+# The kit's npn13G2 PCell draws its tie 200 nm to 700 nm outside TRANS. Ptap
+# beyond that, though joined to the tie, is judged as a ring.
+TIE_REACH = 700
+
 # The npn13G2 tie carries no contact, so the guard ring is the device's only
 # substrate contact. SG13G2 Layout Rules, section 7.2 (LU.b) allows at most
 # 20 um from N+ Activ to a pSD substrate tie.
@@ -41,6 +50,9 @@ class Ring:
     outer: db.DBox
     inner: db.DBox | None = None
     rectangular: bool = True
+    narrow: bool = False
+    nwell: bool = False
+    psd_missing: bool = False
     contact_gap: float = 0.0
     contact_gap_side: str | None = None
     metal_missing: list = field(default_factory=list)
@@ -60,13 +72,19 @@ class Ring:
             return ["open, the ptap has a gap"]
 
         faults = []
-        if not self.rectangular:
+        if self.narrow:
+            faults.append(f"narrower than {MIN_RING_WIDTH / 1000:.3f} um")
+        elif not self.rectangular:
             faults.append("not a rectangular ring")
         elif self.contact_gap_side is None:
             faults.append("no contact on the ring")
         elif self.contact_gap > MAX_CONTACT_GAP:
             faults.append(f"no contact over {self.contact_gap / 1000:.3f} um "
                           f"on the {self.contact_gap_side} side")
+        if self.nwell:
+            faults.append("NWell over the ring")
+        if self.psd_missing:
+            faults.append("pSD missing on the ring")
         if self.metal_missing:
             faults.append(f"Metal1 missing on the {_side_list(self.metal_missing)}")
         if not self.labels:
@@ -229,28 +247,80 @@ def _hole(polygon, index=0):
     return db.Polygon(list(polygon.each_point_hole(index)))
 
 
-def _closed_ring(polygon, metal, contacts, labels, dbu):
+def _edge_line(polygon, contour, vertical, sign):
+    """Position of the longest run of edges of one kind on a contour.
+
+    KLayout keeps the polygon on the right of every edge, so the sign of an
+    edge's direction tells which way it faces.
+    """
+    lengths = {}
+    for edge in polygon.each_edge(contour):
+        step = edge.dy() if vertical else edge.dx()
+        if step * sign > 0:
+            at = edge.p1.x if vertical else edge.p1.y
+            lengths[at] = lengths.get(at, 0) + abs(step)
+    if not lengths:
+        return None
+    return max(lengths, key=lambda at: (lengths[at], -at))
+
+
+def _frame(polygon):
+    """Outer and inner box of the rectangular ring that a one-hole polygon is drawn on, or None.
+
+    Each side lies on the longest run of edges facing that way, so that a
+    notch, tab or short jog does not move it.
+    """
+    outer = [_edge_line(polygon, 0, True, 1), _edge_line(polygon, 0, False, -1),
+             _edge_line(polygon, 0, True, -1), _edge_line(polygon, 0, False, 1)]
+    inner = [_edge_line(polygon, 1, True, -1), _edge_line(polygon, 1, False, 1),
+             _edge_line(polygon, 1, True, 1), _edge_line(polygon, 1, False, -1)]
+    if None in outer + inner:
+        return None
+    outer, inner = db.Box(*outer), db.Box(*inner)
+    if outer.left < inner.left < inner.right < outer.right and \
+            outer.bottom < inner.bottom < inner.top < outer.top:
+        return outer, inner
+    return None
+
+
+def _has_loop(region):
+    return any(polygon.holes() for polygon in region.each())
+
+
+def _closed_ring(polygon, layers, dbu):
     ring = db.Region(polygon)
-    outer = polygon.bbox()
-    inner = _hole(polygon).bbox()
+    framed = _frame(polygon)
+    outer, inner = framed or (polygon.bbox(), _hole(polygon).bbox())
     result = Ring(outer.to_dtype(dbu), inner.to_dtype(dbu))
-    result.rectangular = (ring ^ (db.Region(outer) - db.Region(inner))).is_empty()
+    frame = db.Region(outer) - db.Region(inner)
+    body = ring & frame
+
+    # Shrink by just under half the least width, so that only a loop at least
+    # that wide survives. Ptap off the frame (a tab) needs neither contacts
+    # nor Metal1, but the loop must lie on the frame.
+    shrink = (round(MIN_RING_WIDTH / (dbu * 1000)) - 1) // 2
+    result.narrow = not _has_loop(ring.sized(-shrink))
+    result.rectangular = framed is not None and not result.narrow and _has_loop(body.sized(-shrink))
 
     # walk the contacts
     if result.rectangular:
-        gap, side = _longest_gap(outer, inner, contacts & ring)
+        gap, side = _longest_gap(outer, inner, layers["contacts"] & body)
         result.contact_gap = gap * dbu * 1000
         result.contact_gap_side = side
 
+    # look for p+ Activ of the ring in NWell and for Activ without pSD
+    result.nwell = not (layers["pactiv"].interacting(ring) & layers["nwell"]).is_empty()
+    result.psd_missing = not (layers["activ"].interacting(ring) - layers["psd"]).is_empty()
+
     # check the Metal1 cover
-    bare = ring - metal
+    bare = body - layers["metal"]
     for name, side in zip(SIDES, _side_boxes(outer, inner)):
         if not (bare & db.Region(side)).is_empty():
             result.metal_missing.append(name)
 
     # collect labels on the ring's Metal1
-    ring_metal = metal.overlapping(ring)
-    result.labels = sorted({text.string for text in labels.interacting(ring_metal).each()})
+    ring_metal = layers["metal"].overlapping(body)
+    result.labels = sorted({text.string for text in layers["labels"].interacting(ring_metal).each()})
     return result
 
 
@@ -270,7 +340,7 @@ def _open_rings(ptap, dbu):
 
 
 def _window_groups(top):
-    """Devices as (emitter windows, TRANS) pairs, grouped by the merged TRANS that holds them."""
+    """Devices as (emitter windows, TRANS, in TRANS) triples, grouped by the merged TRANS that holds them."""
     windows = _region(top, tech.EMWIND)
     windows.merge()
     trans = _region(top, tech.TRANS)
@@ -280,12 +350,12 @@ def _window_groups(top):
         outline = db.Region(polygon)
         held = windows.interacting(outline)
         if not held.is_empty():
-            groups.append((held, outline))
+            groups.append((held, outline, True))
 
     # a window outside any TRANS is a device of its own
     for polygon in windows.not_interacting(trans).each():
         window = db.Region(polygon)
-        groups.append((window, window))
+        groups.append((window, window, False))
     return groups
 
 
@@ -308,43 +378,74 @@ def _innermost_around(polygons, inside, cover=None):
 def survey(top):
     """Rings and npn13G2 devices under the cell `top`, each judged, bottom left first."""
     dbu = top.layout().dbu
-    ptap = (_region(top, tech.ACTIV) & _region(top, tech.PSD)) - _region(top, tech.NWELL)
+    activ = _region(top, tech.ACTIV)
+    activ.merge()
+    psd = _region(top, tech.PSD)
+    nwell = _region(top, tech.NWELL)
+    pactiv = activ & psd
+    pactiv.merge()
+    ptap = pactiv - nwell
     ptap.merge()
     metal = _region(top, tech.METAL1)
     metal.merge()
-    contacts = _region(top, tech.CONT)
     label_layer = top.layout().find_layer(tech.METAL1[0], tech.LABEL_DATATYPE)
     labels = db.Texts() if label_layer is None else db.Texts(top.begin_shapes_rec(label_layer))
+    layers = {"activ": activ, "psd": psd, "pactiv": pactiv, "nwell": nwell, "metal": metal,
+              "contacts": _region(top, tech.CONT), "labels": labels}
     polygons = list(ptap.each())
-    n_activ = _region(top, tech.ACTIV) - _region(top, tech.PSD)
+    n_activ = activ - psd
 
     # Find each device's own tie as the innermost ptap around its windows. The
     # tie must also cover the whole TRANS, so that ptap drawn inside the device
     # is never taken for the tie and the tie itself for a ring.
     groups = _window_groups(top)
-    ties = [_innermost_around(polygons, windows, outline) for windows, outline in groups]
+    ties = [_innermost_around(polygons, windows, outline) for windows, outline, _ in groups]
     tie_set = {index for index in ties if index is not None}
 
+    # mark the reach of the PCell tie round every TRANS
+    tie_reach = round(TIE_REACH / (dbu * 1000))
+    zones = {index: db.Region() for index in tie_set}
+    for (_, outline, in_trans), tie in zip(groups, ties):
+        if tie is not None and zones[tie] is not None:
+            zones[tie] = zones[tie] + outline.sized(tie_reach) if in_trans else None
+
+    # Split ptap joined to a tie into the tie itself and the rest, which is
+    # judged like any other ptap. A window outside TRANS, or a TRANS with no
+    # ptap in the tie's reach, keeps the whole polygon as its tie.
+    candidates = [polygon for index, polygon in enumerate(polygons) if index not in tie_set]
+    tie_parts = {}
+    for index in sorted(tie_set):
+        whole = db.Region(polygons[index])
+        if zones[index] is not None and not (whole & zones[index]).is_empty():
+            tie_parts[index] = whole & zones[index]
+            candidates.extend((whole - zones[index]).each())
+        else:
+            zones[index] = None
+            tie_parts[index] = whole
+
     # judge every one-hole ptap that is no device's tie as a ring
-    closed = {index: _closed_ring(polygon, metal, contacts, labels, dbu)
-              for index, polygon in enumerate(polygons)
-              if polygon.holes() == 1 and index not in tie_set}
-    rest = db.Region([polygon for index, polygon in enumerate(polygons) if index not in tie_set])
-    open_rings = _open_rings(rest, dbu)
+    closed = {index: _closed_ring(polygon, layers, dbu)
+              for index, polygon in enumerate(candidates) if polygon.holes() == 1}
+    open_rings = _open_rings(db.Region(candidates), dbu)
     rings = list(closed.values()) + open_rings
     rings.sort(key=lambda ring: (ring.outer.bottom, ring.outer.left))
 
     # pick the innermost ring around each device and its tie
     ring_indices = list(closed)
-    ring_polygons = [polygons[index] for index in ring_indices]
+    ring_polygons = [candidates[index] for index in ring_indices]
     devices = []
-    for (windows, outline), tie in zip(groups, ties):
+    for (windows, outline, _), tie in zip(groups, ties):
         window = windows.bbox()
         device = Device(window.to_dtype(dbu), windows.count(), tie is not None)
 
         # measure from the device's N+ Activ, the collector contact included
         reach = window + (n_activ & outline).bbox()
-        held = outline if tie is None else db.Region(_hull(polygons[tie]))
+        held = outline
+        if tie is not None:
+            own = tie_parts[tie]
+            if zones[tie] is not None:
+                own = own.interacting(outline.sized(tie_reach))
+            held = outline + db.Region([_hull(polygon) for polygon in own.each()])
         chosen = _innermost_around(ring_polygons, held)
         if chosen is not None:
             device.ring = closed[ring_indices[chosen]]

@@ -53,6 +53,24 @@ COLLECTOR_TOP = 1280
 DISTANCE_OVER = 20005
 DISTANCE_UNDER = 20000
 
+# Activ notches 300 nm long in the right side, either side of the check's
+# 300 nm least width on the 440 nm ring
+NOTCH_SHALLOW = 20
+NOTCH_UNDER = 140
+NOTCH_OVER = 145
+NOTCH_MIDDLE = 100
+NOTCH_LENGTH = 300
+NOTCH_BOTTOM = 4000
+
+# Outward jogs of a 4 um stretch of the right side
+JOG_NARROW = 100
+JOG_WIDE = 1000
+JOG_BOTTOM = 3000
+JOG_TOP = 7000
+
+# Space between an inner ring and the good ring just outside it
+OUTSIDE_SPACE = 1000
+
 
 def ring_layout(name):
     layout = db.Layout()
@@ -114,6 +132,64 @@ def open_ring(cell, inner=INNER):
     gap = db.Box(inner.right - enclose, middle - half, outer.right + enclose, middle + half)
     for spec in (tech.ACTIV, tech.PSD, tech.METAL1):
         cut(cell, spec, gap)
+
+
+def notch(cell, depth, edge, spec=tech.ACTIV, bottom=NOTCH_BOTTOM):
+    """Cut `depth` nm into the right side of the ring from its outer or inner edge."""
+    if edge == "outer":
+        box = db.Box(OUTER.right - depth, bottom, OUTER.right + 1000, bottom + NOTCH_LENGTH)
+    else:
+        box = db.Box(INNER.right - 1000, bottom, INNER.right + depth, bottom + NOTCH_LENGTH)
+    cut(cell, spec, box)
+
+
+def cut_across(cell, spec, bottom=NOTCH_BOTTOM):
+    """Cut one layer across the whole width of the right side."""
+    cut(cell, spec, db.Box(INNER.right - 1000, bottom, OUTER.right + 1000, bottom + NOTCH_LENGTH))
+
+
+def tab(cell):
+    """Add a ptap tab 2 um long off the right side, with no contact and no Metal1."""
+    box = db.Box(OUTER.right - 100, NOTCH_BOTTOM, OUTER.right + 2000, NOTCH_BOTTOM + RING_WIDTH)
+    draw.box(cell, tech.ACTIV, box.left, box.bottom, box.right, box.top)
+    enclosed = box.enlarged(tech.NPN_TIE_PSD_ENCLOSE, tech.NPN_TIE_PSD_ENCLOSE)
+    draw.box(cell, tech.PSD, enclosed.left, enclosed.bottom, enclosed.right, enclosed.top)
+
+
+def path_ring(cell, corners, width=RING_WIDTH, port="SUB"):
+    """Draw a closed ptap ring along the Manhattan centre line through `corners` (nm).
+
+    Like add_ring, the contacts of a horizontal stretch run over its corners
+    and those of a vertical stretch stop short of them.
+    """
+    half = width // 2
+    inset = half - tech.CONT_SIZE // 2
+    enclose = tech.NPN_TIE_PSD_ENCLOSE
+    for start, end in zip(corners, corners[1:] + corners[:1]):
+        box = db.Box(min(start.x, end.x) - half, min(start.y, end.y) - half,
+                     max(start.x, end.x) + half, max(start.y, end.y) + half)
+        for spec in (tech.ACTIV, tech.METAL1):
+            draw.box(cell, spec, box.left, box.bottom, box.right, box.top)
+        draw.box(cell, tech.PSD, box.left - enclose, box.bottom - enclose, box.right + enclose, box.top + enclose)
+        if start.y == end.y:
+            draw.contacts(cell, tech.CONT, box.left + inset, box.bottom + inset, box.right - inset, box.top - inset)
+        else:
+            draw.contacts(cell, tech.CONT, box.left + inset, box.bottom + width + CORNER_MARGIN,
+                          box.right - inset, box.top - width - CORNER_MARGIN)
+    first, second = corners[-1], corners[0]
+    draw.label(cell, "Metal1", port, first.x, (first.y + second.y) // 2)
+
+
+def jogged_ring(name, shift):
+    """A ring on INNER whose right side steps out by `shift` nm between JOG_BOTTOM and JOG_TOP."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    low, high = -RING_WIDTH // 2, INNER.right + RING_WIDTH // 2
+    corners = [(low, low), (low, high), (high, high), (high, JOG_TOP), (high + shift, JOG_TOP),
+               (high + shift, JOG_BOTTOM), (high, JOG_BOTTOM), (high, low)]
+    path_ring(cell, [db.Point(x, y) for x, y in corners])
+    return layout
 
 
 def bare_ring(cell, inner):
@@ -178,6 +254,40 @@ def dress_tie(cell, box):
     add_ring(cell, hole, ring_width=hole.left - tie.bbox().left)
 
 
+def strap(cell, boxes, inner, bottom=0):
+    """Join the rightmost npn13G2 tie to the ring around `inner` with a ptap strap.
+
+    The device's box is the pSD round its tie.
+    """
+    tie_right = boxes[-1].right - tech.NPN_TIE_PSD_ENCLOSE
+    box = db.Box(tie_right - 100, bottom, inner.right + 100, bottom + RING_WIDTH)
+    draw.box(cell, tech.ACTIV, box.left, box.bottom, box.right, box.top)
+    enclosed = box.enlarged(tech.NPN_TIE_PSD_ENCLOSE, tech.NPN_TIE_PSD_ENCLOSE)
+    draw.box(cell, tech.PSD, enclosed.left, enclosed.bottom, enclosed.right, enclosed.top)
+
+
+def strapped_open(cell, boxes):
+    """Cut the ring's right side and strap it to the tie either side of the cut."""
+    inner = ring_around(cell, boxes)
+    open_ring(cell, inner)
+    for bottom in (-1500, 1500):
+        strap(cell, boxes, inner, bottom)
+
+
+def notched_top(cell, boxes):
+    """Ring the device and notch the inner edge of the ring's top side, the side nearest the emitter."""
+    inner = ring_around(cell, boxes)
+    cut(cell, tech.ACTIV, db.Box(-NOTCH_LENGTH // 2, inner.top - 10, NOTCH_LENGTH // 2, inner.top + NOTCH_UNDER))
+
+
+def outside_unlabelled(cell, boxes):
+    """An unlabelled ring round the device and a good ring 1 um outside it."""
+    inner = inner_around(boxes)
+    add_ring(cell, inner, port=None)
+    space = RING_WIDTH + OUTSIDE_SPACE
+    add_ring(cell, inner.enlarged(space, space))
+
+
 def overlapping_rows(name):
     """Two npn13G2 in a ring, the upper one mirrored so that its tie runs into the lower one's TRANS."""
     layout = leaves.new_layout()
@@ -224,12 +334,43 @@ def write_cases(folder):
         "ring_gap_under": lambda cell: left_contacts_with_gap(cell, GAP_UNDER),
         "ring_no_label": clear_labels,
         "ring_label_off": label_inside,
+        "ring_notch_shallow": lambda cell: notch(cell, NOTCH_SHALLOW, "outer"),
+        "ring_notch_outer": lambda cell: notch(cell, NOTCH_UNDER, "outer"),
+        "ring_notch_inner": lambda cell: notch(cell, NOTCH_UNDER, "inner"),
+        "ring_notch_outer_over": lambda cell: notch(cell, NOTCH_OVER, "outer"),
+        "ring_notch_inner_over": lambda cell: notch(cell, NOTCH_OVER, "inner"),
+        "ring_notch_through": lambda cell: notch(cell, RING_WIDTH, "outer"),
+        "ring_notches_deep_first": lambda cell: (notch(cell, NOTCH_OVER, "outer", bottom=2000),
+                                                 notch(cell, NOTCH_MIDDLE, "outer", bottom=7000)),
+        "ring_notches_deep_last": lambda cell: (notch(cell, NOTCH_MIDDLE, "outer", bottom=2000),
+                                                notch(cell, NOTCH_OVER, "outer", bottom=7000)),
+        "ring_notch_gap_over": lambda cell: (notch(cell, NOTCH_UNDER, "outer"),
+                                             left_contacts_with_gap(cell, GAP_OVER)),
+        "ring_notch_metal_cut": lambda cell: (notch(cell, NOTCH_UNDER, "outer"),
+                                              cut_across(cell, tech.METAL1, NOTCH_BOTTOM + NOTCH_LENGTH)),
+        "ring_psd_notch": lambda cell: notch(cell, NOTCH_UNDER, "outer", tech.PSD),
+        "ring_psd_edge": lambda cell: cut(cell, tech.PSD, db.Box(OUTER.right - 100, OUTER.bottom - 1000,
+                                                                 OUTER.right + 1000, OUTER.top + 1000)),
+        "ring_psd_cut": lambda cell: cut_across(cell, tech.PSD),
+        "ring_nwell_part": lambda cell: draw.box(cell, tech.NWELL, OUTER.right - 100, NOTCH_BOTTOM,
+                                                 OUTER.right + 1000, NOTCH_BOTTOM + 2000),
+        "ring_nwell_edge": lambda cell: draw.box(cell, tech.NWELL, OUTER.right - 100, OUTER.bottom - 1000,
+                                                 OUTER.right + 1000, OUTER.top + 1000),
+        "ring_nwell_across": lambda cell: draw.box(cell, tech.NWELL, INNER.right - 1000, NOTCH_BOTTOM,
+                                                   OUTER.right + 1000, NOTCH_BOTTOM + NOTCH_LENGTH),
+        "ring_tab": tab,
+        "ring_tab_no_side_contacts": lambda cell: (tab(cell), remove_contacts(cell, LEFT_SIDE)),
+        "ring_tab_metal_cut": lambda cell: (tab(cell), cut_across(cell, tech.METAL1, 6000)),
     }
     for name, change in changes.items():
         layout, cell = ring_layout(name)
         if change is not None:
             change(cell)
         paths[name] = write_layout(layout, folder, name)
+
+    # draw rings whose right side jogs outward
+    for name, shift in (("ring_jog", JOG_NARROW), ("ring_jog_wide", JOG_WIDE)):
+        paths[name] = write_layout(jogged_ring(name, shift), folder, name)
 
     # write random bytes under a GDS name
     paths["garbled"] = os.path.join(folder, "garbled.gds")
@@ -318,6 +459,11 @@ def write_npn_cases(folder):
         ("npn_nested_bare_inner", lone, 1, nested(True)),
         ("npn_nested_bare_outer", lone, 1, nested(False)),
         ("npn_two_emitters_ring", lone, 2, ring_around),
+        ("npn_ring_notched", lone, 1, notched_top),
+        ("npn_ring_strapped", lone, 1, lambda cell, boxes: strap(cell, boxes, ring_around(cell, boxes))),
+        ("npn_array_strapped", array, 1, lambda cell, boxes: strap(cell, boxes, ring_around(cell, boxes))),
+        ("npn_ring_strapped_open", lone, 1, strapped_open),
+        ("npn_outside_unlabelled", lone, 1, outside_unlabelled),
     ]
     for name, positions, emitters, change in changes:
         layout, cell, boxes = npn_layout(name, positions, emitters)
