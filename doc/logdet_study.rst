@@ -269,9 +269,11 @@ wiring of 4.25 to 6.0 fF, and stays inside the 2 dB row from 0.75 to 6.75 fF.
 The extracted ``hbt_pair_cn_x1`` alone adds about 5.7 fF to each collector
 against its schematic (the ``cn_cap`` bench read 18.1 fF on collector A
 against 12.4 fF at the typical corner), so the routing to the loads and to the
-next stage has almost nothing left. With the dummy collectors tied to the
-ring, as the pair is now drawn, the cell adds 6.06 fF (17.99 against 11.93 fF
-from the same bench with the pair unbiased, typical corner). The neutralisation must be set again on
+next stage has almost nothing left. The cell as now drawn adds 6.06 fF, not
+5.7 fF, whether its dummy collectors are open or tied to the ring: the same
+bench read 18.44 fF against 12.38 fF on the earlier cell and on the tied one,
+and its present transient form reads 17.99 against 11.93 fF with the pair
+unbiased (typical corner). That is already past the 6.0 fF end of the window. The neutralisation must be set again on
 the extracted detector, as the plan requires, and the buffered stage is the
 fallback if the routed collectors carry more than about 6 fF.
 

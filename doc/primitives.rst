@@ -132,10 +132,10 @@ the end devices have a collector beside them that drains stray carriers.
 ``signoff extract`` takes about 2 s for each of the seven pair cells. LVS
 drops a device whose terminals all sit on one net, so the dummies are counted
 by ``tests/test_hbt_pair.py`` instead, which compares the npn13G2 instances in
-each built pair with the generator's arrangement. Tying the dummy collectors
-adds about 0.35 fF to each collector of ``hbt_pair_cn_x1`` at the typical
-corner (``collector_a_ff`` of the ``cn_cap`` bench, 18.1 fF with them open and
-18.4 fF tied, both with the pair biased).
+each built pair with the generator's arrangement. The tie leaves the
+capacitance on the collectors of ``hbt_pair_cn_x1`` as it was (18.441 fF on
+collector A at the typical corner with the collectors open and tied alike,
+from the earlier AC form of the ``cn_cap`` bench with the pair biased).
 
 .. image:: images/hbt_pair_cc_x4.png
    :width: 80%
