@@ -31,6 +31,21 @@ def test_past_the_bound_is_rejected(verdicts, name, message):
     assert message in text
 
 
+def test_default_lengths():
+    print("default gate length of each polarity:", mos_mirror.DEFAULT_LENGTHS)
+    assert mos_mirror.DEFAULT_LENGTHS == {"n": 2000, "p": 1000}
+
+
+@pytest.mark.parametrize("default, explicit, other", [
+    ("mirror_polarity_n", "mirror_n_at_2000", "mirror_n_at_1000"),
+    ("mirror_polarity_p", "mirror_p_at_1000", "mirror_p_at_2000")])
+def test_default_length_is_drawn(verdicts, default, explicit, other):
+    # same size and ports as the explicit length, unlike the other
+    print("default", verdicts[default], "explicit", verdicts[explicit], "other", verdicts[other])
+    assert verdicts[default] == verdicts[explicit]
+    assert verdicts[default] != verdicts[other]
+
+
 @pytest.mark.parametrize("ratio, units, order", [
     (1, 2, "BAAB"), (4, 1, "BBABB"), (2, 1, "BAB"), (1, 4, "BABAABAB"), (4, 2, "BBABBBBABB")])
 def test_known_orders(ratio, units, order):

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {sg13_lv_nmos mirror of ratio 4, built of units of two 4 um by 1 um fingers in BBABB order (A input, B output), with a dummy finger at each end whose gate and outer row are on S.} -300 -260 0 0 0.3 0.3 {}
+T {sg13_lv_nmos mirror of ratio 4, built of units of two 4 um by 2 um fingers in BBABB order (A input, B output), with a dummy finger at each end whose gate and outer row are on S.} -300 -260 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=IN}
 N -40 0 -20 0 {lab=IN}
 N 20 0 60 0 {lab=SUB}
 N 20 30 20 70 {lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIN l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l1t lab=IN}
 C {lab_pin.sym} -40 0 0 0 {name=l1g lab=IN}
 C {lab_pin.sym} 60 0 0 1 {name=l1b lab=SUB}
@@ -18,7 +18,7 @@ N 180 -60 180 -30 {lab=OUT}
 N 120 0 140 0 {lab=IN}
 N 180 0 220 0 {lab=SUB}
 N 180 30 180 70 {lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MOUT l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MOUT l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -60 0 0 {name=l2t lab=OUT}
 C {lab_pin.sym} 120 0 0 0 {name=l2g lab=IN}
 C {lab_pin.sym} 220 0 0 1 {name=l2b lab=SUB}
@@ -27,7 +27,7 @@ N 340 -60 340 -30 {lab=S}
 N 280 0 300 0 {lab=S}
 N 340 0 380 0 {lab=SUB}
 N 340 30 340 70 {lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MD[1:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MD[1:0] l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l3t lab=S}
 C {lab_pin.sym} 280 0 0 0 {name=l3g lab=S}
 C {lab_pin.sym} 380 0 0 1 {name=l3b lab=SUB}

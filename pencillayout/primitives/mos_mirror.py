@@ -51,6 +51,10 @@ UNITS = (1, 4)
 WIDTHS = (1000, 10000)
 LENGTHS = (500, 5000)
 
+# The sg13_lv_nmos at 1 um loses too much output resistance at a cold, fast
+# corner, so the nmos mirrors default to 2 um. The pmos holds its current at 1 um.
+DEFAULT_LENGTHS = {"n": 2000, "p": 1000}
+
 
 def default_units(ratio):
     """Fewest input units that still allow a common-centroid order."""
@@ -98,19 +102,21 @@ def row_nets(order):
     return nets + ["S"]
 
 
-def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=1000):
+def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None):
     """A diode-connected input device and a ratioed output device in one row.
 
     Both devices are built of two-finger units of `width` and `length` (nm per
-    finger) that share a drain. The input has `units` units, the output
-    `ratio` times as many, in common-centroid order, with a dummy finger at
-    each end whose gate and outer row sit on the source. Ports: IN (input
+    finger) that share a drain. The length defaults to 2 um for the nmos and
+    1 um for the pmos. The input has `units` units, the output `ratio` times
+    as many, in common-centroid order, with a dummy finger at each end whose
+    gate and outer row sit on the source. Ports: IN (input
     drain and every gate), OUT, S (sources; for the pmos also the NWell) and,
     for the nmos, SUB (the substrate ring).
     """
     check_choice("polarity", polarity, POLARITIES)
     check_range("ratio", ratio, RATIOS)
     units = default_units(ratio) if units is None else units
+    length = DEFAULT_LENGTHS[polarity] if length is None else length
     check_range("width", width, WIDTHS, 10, " nm")
     check_range("length", length, LENGTHS, 10, " nm")
     order = arrangement(ratio, units)

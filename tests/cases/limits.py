@@ -89,6 +89,10 @@ CASES = [
     ("mirror_length_5000", lambda layout: mos_mirror(layout, "a", "n", 4, length=5000)),
     ("mirror_length_5001", lambda layout: mos_mirror(layout, "a", "n", 4, length=5001)),
     ("mirror_length_505", lambda layout: mos_mirror(layout, "a", "n", 4, length=505)),
+    ("mirror_n_at_1000", lambda layout: mos_mirror(layout, "a", "n", 4, length=1000)),
+    ("mirror_n_at_2000", lambda layout: mos_mirror(layout, "a", "n", 4, length=2000)),
+    ("mirror_p_at_1000", lambda layout: mos_mirror(layout, "a", "p", 4, length=1000)),
+    ("mirror_p_at_2000", lambda layout: mos_mirror(layout, "a", "p", 4, length=2000)),
 ]
 
 def labels(cell):
