@@ -196,7 +196,7 @@ the units, which couples TA to TB by 13.3 fF in ``cap_bank_x8``.
 MOS mirrors
 -----------
 
-``mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=1000)``
+``mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None)``
 draws an sg13_lv_nmos or sg13_lv_pmos mirror in one row of two-finger units
 that share a drain. The diode-connected input has ``units`` units and the
 output ``ratio`` times as many, in an order that reads the same from both ends
@@ -220,12 +220,51 @@ bar ties to S, and it has no substrate tie of its own, so keep a ptap nearby.
    * - ``width``
      - 1000 to 10000 nm per finger, a multiple of 10 nm
    * - ``length``
-     - 500 to 5000 nm, a multiple of 10 nm
+     - 500 to 5000 nm, a multiple of 10 nm (2000 nm for the nmos and 1000 nm
+       for the pmos when left out)
 
-At a length of 1 um the sg13_lv_nmos output current rises about 29% from 0.3 V
-to 1.2 V across the output device, so the nmos mirrors carry a large
-systematic error at high output voltage (see the table below). Use a longer
-length or a cascode where the output swings more than a few hundred mV.
+The nmos mirrors default to a gate length of 2 um and the pmos mirrors to
+1 um. At 1 um the sg13_lv_nmos output current rises by about 29% from 0.3 V
+to 1.2 V across the output device at tt, and at fast MOS and -40 C the high
+rows of the 1 um cells reached 34.5 to 38.5% as mean plus 3 sigma. At 2 um the
+rise is about 18%. The sg13_lv_pmos holds its current within about 6% over
+the same span at 1 um, so its length was left alone. Every swept mirror cell
+is drawn at the default length of its polarity.
+
+The longer gate raises the saturation voltage of the nmos. The table gives the
+output device of the extracted ``mos_mirror_n4`` at its bench bias (20 uA in
+each 4 um finger). It comes from a hand-run ngspice operating point of the
+netlist that ``signoff`` extracted at commit 0ddd93d (2 um) and at commit
+1dee697 (1 um), with the kit's ``mos_tt``, ``mos_ss`` and ``mos_ff`` models
+and no mismatch. VDSsat is the PSP model's ``vdss``, and the error is the
+output current over four times the input, less one, with the output held at
+0.3 V and at 0.23 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDSsat at 2 um (1 um)
+     - error at 0.3 V, 2 um (1 um)
+     - error at 0.23 V, 2 um (1 um)
+   * - tt, 1.5 V, 27 C
+     - 0.229 V (0.184 V)
+     - -4.3% (-4.5%)
+     - -7.1% (-7.8%)
+   * - slow, 1.35 V, -40 C
+     - 0.187 V (0.150 V)
+     - -5.8% (-7.4%)
+     - -8.3% (-10.9%)
+   * - fast, 1.65 V, 85 C
+     - 0.268 V (0.215 V)
+     - -3.3% (-2.1%)
+     - -7.4% (-5.5%)
+
+With 2 um gates the nmos output is in saturation at 0.3 V at every corner, with
+0.03 V to spare at the fast corner. At 0.23 V it sits on the knee at tt and
+0.04 V below VDSsat at the fast corner, and the output delivers 7.1 to 8.3%
+less than its input. A tail that must run at 0.23 V needs its reference device
+held at the tail's VDS with either length.
 
 .. image:: images/mos_mirror_n4.png
    :width: 80%
@@ -233,13 +272,216 @@ length or a cascode where the output swings more than a few hundred mV.
 .. image:: images/mos_mirror_p4.png
    :width: 80%
 
+Mismatch over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows run 20 samples in every sign-off run. A draw of 200 samples with
+another seed shows how far that count can stray, and it was made on the
+extracted cells of commit 0ddd93d with
+``signoff sim signoff/primitives.toml mirror_n --samples 200 --seed 7301 --corner tt,slow,fast``
+and the same for ``mirror_p``. The table gives mean less and plus 3 sigma.
+Every sample converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``mirror_n1_low``
+     - -10.5 to 0.5%
+     - -6.21 to -2.20%
+     - -8.13 to -3.32%
+     - -4.92 to -1.50%
+   * - ``mirror_n4_low``
+     - -10.5 to 0.5%
+     - -6.64 to -1.88%
+     - -8.66 to -2.92%
+     - -5.29 to -1.23%
+   * - ``mirror_n1_high``
+     - 6 to 18.5%
+     - 10.72 to 15.18%
+     - 8.64 to 13.98%
+     - 12.25 to 16.10%
+   * - ``mirror_n4_high``
+     - 6 to 18.5%
+     - 10.23 to 15.54%
+     - 8.05 to 14.43%
+     - 11.83 to 16.40%
+   * - ``mirror_n1_match``
+     - within 5.5%
+     - -1.99 to 2.20%
+     - -2.41 to 2.65%
+     - -1.70 to 1.89%
+   * - ``mirror_n4_match``
+     - within 5.5%
+     - -2.47 to 2.56%
+     - -2.99 to 3.10%
+     - -2.12 to 2.19%
+   * - ``mirror_p1_low``
+     - -7.5 to 0%
+     - -5.24 to -1.58%
+     - -5.99 to -1.86%
+     - -4.65 to -1.27%
+   * - ``mirror_p4_low``
+     - -7.5 to 0%
+     - -5.42 to -1.46%
+     - -6.20 to -1.73%
+     - -4.82 to -1.17%
+   * - ``mirror_p1_high``
+     - -1.5 to 7%
+     - 0.79 to 4.71%
+     - -0.02 to 4.36%
+     - 1.57 to 5.21%
+   * - ``mirror_p4_high``
+     - -1.5 to 7%
+     - 0.59 to 4.83%
+     - -0.25 to 4.50%
+     - 1.39 to 5.32%
+   * - ``mirror_p1_match``
+     - within 3.5%
+     - -1.89 to 1.95%
+     - -2.13 to 2.20%
+     - -1.75 to 1.80%
+   * - ``mirror_p4_match``
+     - within 3.5%
+     - -2.09 to 2.08%
+     - -2.36 to 2.34%
+     - -1.93 to 1.92%
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+The sign-off corners tie the MOS, HBT, rppd and cap_cmim corners together. A
+mirror holds only MOS devices, so at a crossing of fast MOS and HBTs against
+slow rppd and cap_cmim it sees the fast MOS corner at the crossing's supply
+and temperature. The crossings below were run on the extracted cells of commit 0ddd93d with a
+scratch configuration that is not part of the repository, saved as
+``build/crossings/crossings.toml``:
+
+.. code-block:: toml
+
+   include = "signoff/primitives.toml"
+   name = "crossings"
+   corner = [
+     {name = "fx_cold", process = "ff", hbt = "bcs", res = "wcs", cap = "wcs", vdd = 1.5, temp = -40},
+     {name = "fx_hot", process = "ff", hbt = "bcs", res = "wcs", cap = "wcs", vdd = 1.5, temp = 85},
+     {name = "sx_cold", process = "ss", hbt = "wcs", res = "bcs", cap = "bcs", vdd = 1.5, temp = -40},
+     {name = "sx_hot", process = "ss", hbt = "wcs", res = "bcs", cap = "bcs", vdd = 1.5, temp = 85},
+     {name = "fast_cold", process = "ff", hbt = "bcs", res = "bcs", cap = "bcs", vdd = 1.65, temp = -40},
+   ]
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - HBT
+     - rppd and cap_cmim
+     - supply
+     - temperature
+   * - ``fx_cold``
+     - ff
+     - bcs
+     - wcs
+     - 1.5 V
+     - -40 C
+   * - ``fx_hot``
+     - ff
+     - bcs
+     - wcs
+     - 1.5 V
+     - 85 C
+   * - ``sx_cold``
+     - ss
+     - wcs
+     - bcs
+     - 1.5 V
+     - -40 C
+   * - ``sx_hot``
+     - ss
+     - wcs
+     - bcs
+     - 1.5 V
+     - 85 C
+   * - ``fast_cold``
+     - ff
+     - bcs
+     - bcs
+     - 1.65 V
+     - -40 C
+
+``signoff validate build/crossings/crossings.toml`` accepts it, and each bench
+was run as
+``signoff sim build/crossings/crossings.toml mirror_n --corner fx_cold,fx_hot,sx_cold,sx_hot,fast_cold --samples 200 --seed 7301``
+and once more without ``--samples`` and ``--seed``, for the rows' own 20
+samples. The table gives mean less and plus 3 sigma over 200 samples, the
+wider of the ratio 1 and ratio 4 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nmos low
+     - nmos high
+     - pmos low
+     - pmos high
+   * - ``fx_cold``
+     - -6.67 to -0.67%
+     - 12.98 to 19.75%
+     - -5.52 to -0.99%
+     - 1.08 to 5.90%
+   * - ``fx_hot``
+     - -5.29 to -1.23%
+     - 10.16 to 14.69%
+     - -4.82 to -1.17%
+     - 1.00 to 4.92%
+   * - ``sx_cold``
+     - -8.66 to -2.92%
+     - 10.41 to 16.87%
+     - -6.20 to -1.73%
+     - 0.31 to 5.07%
+   * - ``sx_hot``
+     - -7.00 to -3.10%
+     - 8.19 to 12.56%
+     - -5.52 to -1.97%
+     - 0.31 to 4.14%
+   * - ``fast_cold``
+     - -6.67 to -0.67%
+     - 15.23 to 22.07%
+     - -5.52 to -0.99%
+     - 1.58 to 6.42%
+
+Over 200 samples the match rows stay within 3.3% (nmos) and 2.4% (pmos) at
+every crossing, and every sample converged. Every pmos row and every nmos low
+and match row holds its limit at every crossing, over 200 samples and over 20.
+
+The nmos high rows miss their limit of 18.5% at fast MOS and -40 C. Over 200
+samples ``mirror_n1_high`` reads 19.28% at ``fx_cold`` and 21.60% at
+``fast_cold``, and ``mirror_n4_high`` 19.75% and 22.07%. Over the rows' own 20
+samples ``mirror_n1_high`` reads 20.51% and 22.85%, and ``mirror_n4_high``
+18.41% (inside) and 20.72%. Single samples reach 21.99%. At -40 C the fast
+device runs at a gm/ID of 9.8 per volt against 6.6 at 85 C, so the drain's
+pull on its threshold moves the current further, and the high figure at
+``fast_cold`` sits 4.5 points above the fast corner. That gap shrinks only
+slowly with length (about 3.6 points at 3 um, 3.0 at 4 um and 2.6 at 5 um in a
+schematic-level sweep without mismatch) while VDSsat grows, so a longer gate
+alone does not bring the crossing inside a window derived in this way. Take
+the high figure at a cold, fast corner from the table above, or use a cascode.
+
 Swept cells and their figures
 -----------------------------
 
 The figures below come from ``signoff run signoff/primitives.toml`` inside
-``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. Areas and wiring
-capacitance are Magic's, from the extracted netlists, and every row was
-simulated on those netlists.
+``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. The nmos mirror
+cells and rows come from
+``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on branch
+fix-mirror at commit 0ddd93d, after their gates went to 2 um, and that run gave
+the same pmos mirror figures as before. Areas and wiring capacitance are
+Magic's, from the extracted netlists, and every row was simulated on those
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +514,8 @@ simulated on those netlists.
      - 1942.47, 2548.23, 3759.75
      - 24.73, 41.41, 69.20
    * - ``mos_mirror_n1``, ``_n4``
-     - 146.40, 170.77
-     - 13.44, 16.78
+     - 234.70, 276.73
+     - 21.55, 26.73
    * - ``mos_mirror_p1``, ``_p4``
      - 157.12, 182.04
      - 11.04, 14.10
@@ -349,16 +591,28 @@ limits are the project's own, and their reasons stand beside them in
      - 552.9 fF
    * - ``mirror_n4_low``, ``_high``
      - ``mos_mirror_n4`` output over four times its 40 uA input, less one, output 0.3 V from ground and 0.3 V from the supply
-     - -16 to 4%, 9 to 34%
-     - -9.68 to -0.13%, 17.06 to 28.28%
-     - -13.57 to -2.31%, 12.17 to 25.39%
-     - -6.58 to 1.73%, 20.70 to 30.47%
+     - -10.5 to 0.5%, 6 to 18.5%
+     - -5.97 to -2.81%, 10.97 to 14.50%
+     - -7.84 to -4.06%, 8.96 to 13.17%
+     - -4.73 to -2.01%, 12.46 to 15.53%
    * - ``mirror_n4_match``
      - the same with the output at the input's voltage
-     - within 9%
-     - -5.48 to 4.62%
-     - -6.60 to 5.50%
-     - -4.70 to 3.99%
+     - within 5.5%
+     - -1.76 to 1.57%
+     - -2.12 to 1.88%
+     - -1.52 to 1.36%
+   * - ``mirror_n1_low``, ``_high``
+     - ``mos_mirror_n1`` output over its 80 uA input, less one, as for ``mos_mirror_n4``
+     - -10.5 to 0.5%, 6 to 18.5%
+     - -6.76 to -1.34%, 10.09 to 16.14%
+     - -8.80 to -2.28%, 7.89 to 15.14%
+     - -5.39 to -0.76%, 11.71 to 16.93%
+   * - ``mirror_n1_match``
+     - the same with the output at the input's voltage
+     - within 5.5%
+     - -2.57 to 3.10%
+     - -3.11 to 3.75%
+     - -2.20 to 2.66%
    * - ``mirror_p4_low``, ``_high``
      - ``mos_mirror_p4`` at 20 uA in, as for the nmos
      - -7.5 to 0%, -1.5 to 7%
@@ -371,9 +625,21 @@ limits are the project's own, and their reasons stand beside them in
      - -1.47 to 1.98%
      - -1.65 to 2.25%
      - -1.36 to 1.81%
+   * - ``mirror_p1_low``, ``_high``
+     - ``mos_mirror_p1`` at 40 uA in, as for the nmos
+     - -7.5 to 0%, -1.5 to 7%
+     - -5.03 to -1.96%, 1.01 to 4.29%
+     - -5.77 to -2.28%, 0.21 to 3.91%
+     - -4.46 to -1.63%, 1.78 to 4.82%
+   * - ``mirror_p1_match``
+     - the same with the output at the input's voltage
+     - within 3.5%
+     - -1.67 to 1.55%
+     - -1.89 to 1.76%
+     - -1.55 to 1.42%
 
-The ratio 1 mirrors have rows of their own, with the same limits as the ratio
-4 mirrors of their polarity.
+The ratio 1 mirrors have the same limits as the ratio 4 mirrors of their
+polarity.
 
 The checks of a figure against a hand calculation are tests. One junction
 unit is 1.8625 fF at zero bias by the npn13G2 model card (cbco, cjc and cjep at
