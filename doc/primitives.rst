@@ -53,8 +53,10 @@ places npn13G2 fingers (one 0.07 x 0.9 um emitter each) at a pitch of 6.3 um,
 where their substrate ties abut, and puts an rppd ballast in each emitter. The
 ballasts sit in one row under the fingers with a shorted dummy strip at each
 end, and Metal2 fan-in tracks carry each emitter to its strip.
-``hbt_array_bb`` is the same with the ballast in each base (default 0.5 x 20
-um, 10.4 kohm) and the emitters joined on Metal2.
+``hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=45000, ballast_strips=3)``
+puts the ballast in each base instead and joins the emitters on Metal2. Each
+base ballast is folded into ``ballast_strips`` rppd strips in series under its
+finger, so the default ballast is three 0.5 x 45 um strips (69.8 kohm).
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +69,8 @@ um, 10.4 kohm) and the emitters joined on Metal2.
      - 500 to 5000 nm, a multiple of 10 nm
    * - ``ballast_length``
      - 500 to 50000 nm, a multiple of 10 nm
+   * - ``ballast_strips``
+     - 1 or 3, ``hbt_array_bb`` only
 
 The ports are C, B and E, and SUB on the ring. The emitter or base of finger
 k is labelled ``EFk`` or ``BFk``, so that a bench can probe each finger on the
@@ -78,10 +82,52 @@ extracted netlist.
 .. image:: images/hbt_array_bb_x4.png
    :width: 80%
 
-The emitter ballast is 499 ohm, which drops 250 mV at 0.5 mA a finger. The
-base ballast only degenerates a finger by R/beta, about 21 ohm against 1/gm of
-62 ohm at 0.5 mA and 85 C, so use the emitter-ballasted array where the
-current share matters.
+The emitter ballast is 499 ohm, which drops 250 mV at 0.5 mA a finger. A base
+ballast degenerates a finger only through its bias drop, IC R / beta, and the
+current gain of the npn13G2 spreads widely over the corners. The fast corner,
+with the highest gain and the lowest rppd sheet, therefore sets the size of the
+ballast, and the slow corner sets the largest drop that you must allow for at B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current gain at 0.5 mA, 85 C
+     - default ballast
+     - drop at 0.5 mA
+   * - tt
+     - 507
+     - 69.8 kohm
+     - 69 mV
+   * - slow
+     - 286
+     - 76.7 kohm
+     - 134 mV
+   * - fast
+     - 949
+     - 62.9 kohm
+     - 33 mV
+
+The kit draws the area of each npn13G2 with a 10% sigma. Without a ballast, a
+finger current follows its area, and the worst of four fingers, taken as mean
+plus 3 sigma, lies about 2.6 sigma of a finger above the mean (26%). A finger
+holds its own current against the spread with a voltage D of about 45 mV at
+85 C. By hand, D is n VT (31 mV, or 36 mV with the high-injection knee) plus
+10 to 17 mV across the emitter resistance, less about 6 mV of self-heating,
+and a schematic run gives 43 to 53 mV. A bias drop Vd cuts the spread of each
+finger to D / (D + Vd) of the area sigma. The ``bb_share`` row allows 20% over
+20 samples, and the ballast is sized for about 15% over 200 samples to leave
+room for the sampling error of 20 samples. That needs a spread of 0.58 of the
+area sigma, so a drop of at least 33 mV at the fast corner. The first 10.4
+kohm ballast dropped 5 mV there and read 21.9% over 200 samples.
+
+Note that the kit scales the saturation and base currents of a finger
+together, so the current gain has no spread from finger to finger in
+simulation. In silicon a gain mismatch adds Vd / (D + Vd) of its own sigma to
+the finger current, which is about 0.4 of it at the fast corner and 0.7 at the
+slow corner. Use the emitter-ballasted array where the current share matters,
+because it holds the worst finger under 5% (mean plus 3 sigma) in a quarter of
+the area.
 
 HBT pairs
 ---------

@@ -1,13 +1,15 @@
 """Primitive generators and their bounds."""
 
+import inspect
+
 import pytest
 
 from pencillayout.primitives import hbt_array
 
 
 @pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
-                                  "bb_fingers_16", "bb_length_50000", "cc_fingers_4", "cc_ratio_24",
-                                  "cn_units_1", "cn_units_24", "res_units_4", "res_units_32", "res_width_500",
+                                  "bb_fingers_16", "bb_length_50000", "bb_strips_1", "bb_strips_3",
+                                  "cc_fingers_4", "cc_ratio_24", "cn_units_1", "cn_units_24", "res_units_4", "res_units_32", "res_width_500",
                                   "res_length_50000", "ring_2000", "ring_500000"])
 def test_bound_is_accepted(verdicts, name):
     print("at the bound", name, verdicts[name])
@@ -19,7 +21,9 @@ def test_bound_is_accepted(verdicts, name):
     ("eb_width_495", "ballast_width"), ("eb_width_5005", "ballast_width"),
     ("eb_length_495", "ballast_length"), ("eb_length_50005", "ballast_length"),
     ("bb_fingers_1", "fingers"), ("bb_fingers_17", "fingers"), ("bb_width_495", "ballast_width"),
-    ("bb_length_50005", "ballast_length"), ("cc_fingers_3", "fingers must be one of 1, 2, 4"),
+    ("bb_length_50005", "ballast_length"), ("bb_strips_0", "ballast_strips must be one of 1, 3"),
+    ("bb_strips_2", "ballast_strips must be one of 1, 3"), ("bb_strips_4", "ballast_strips must be one of 1, 3"),
+    ("bb_strips_text", "ballast_strips must be one of 1, 3"), ("cc_fingers_3", "fingers must be one of 1, 2, 4"),
     ("cc_ratio_2", "ratio must be one of 1, 8, 24"), ("cc_ratio_8_fingers_2", "fingers must be 1"),
     ("cn_units_0", "units must be 1 to 24"), ("cn_units_25", "units must be 1 to 24"),
     ("cn_units_odd_two_rows", "units must be a multiple of 2"),
@@ -46,6 +50,36 @@ def test_ballast_drop():
     drop = 0.5e-3 * hbt_array.ballast_ohm(1000, 1660)
     print(f"ballast drop {drop * 1000:.1f} mV")
     assert 0.24 < drop < 0.26
+
+
+def base_ballast(sheet=260.0):
+    """Ohms of the default base ballast of hbt_array_bb at an rppd sheet."""
+    defaults = inspect.signature(hbt_array.hbt_array_bb).parameters
+    width, length, strips = (defaults[name].default for name in
+                             ("ballast_width", "ballast_length", "ballast_strips"))
+    return strips * hbt_array.ballast_ohm(width, length, sheet=sheet)
+
+
+def test_base_ballast_default():
+    # three 0.5 x 45 um strips: 3 x (140 + 260 x 45 / 0.506) ohm
+    print("base ballast of the default folded strips")
+    assert base_ballast() == pytest.approx(69787, abs=5)
+
+
+# npn13G2 current gain at 0.5 mA and 85 C by the kit's model, and the rppd
+# sheet of each corner
+GAIN = {"tt": (507, 260.0), "slow": (286, 286.0), "fast": (949, 234.0)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_base_ballast_drop(corner):
+    # The drop IC R / beta is what degenerates a finger. The fast corner needs
+    # 33 mV to hold the worst finger near 15% over 200 samples, and the slow
+    # corner's drop, which B loses, stays under 150 mV.
+    gain, sheet = GAIN[corner]
+    drop = 0.5e-3 * base_ballast(sheet) / gain
+    print(f"{corner}: {base_ballast(sheet) / 1000:.1f} kohm, drop {drop * 1000:.1f} mV")
+    assert 0.033 <= drop < 0.15
 
 
 def test_leaves_need_the_kit():

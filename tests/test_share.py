@@ -1,6 +1,7 @@
 """Worst finger figure of the share bench."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -9,6 +10,13 @@ import pytest
 from pencillayout.measure import share
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NGSPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+# Mismatch libraries and supply of each corner; the rows run at 85 C
+CORNERS = {"tt": ("hbt_typ_mismatch", "res_typ_mismatch", 1.5),
+           "slow": ("hbt_wcs_mismatch", "res_wcs_mismatch", 1.35),
+           "fast": ("hbt_bcs_mismatch", "res_bcs_mismatch", 1.65)}
+BENCHES = {"share": "hbt_array_eb_x4", "bb_share": "hbt_array_bb_x4"}
 
 
 def write(tmp_path, text):
@@ -74,3 +82,70 @@ def test_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def run_sample(folder, bench, corner, seed, newton_first=False):
+    """ngspice log and finger currents of one mismatch sample of a share bench on its schematic."""
+    netlist = os.path.join(ROOT, "build", "netlist", BENCHES[bench] + ".spice")
+    assert os.path.exists(netlist), f"{netlist} is missing; run make netlists first"
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
+        title, _, body = handle.read().partition("\n")
+    assert ".options noopiter" in body
+    if newton_first:
+        body = body.replace(".options noopiter", "")
+
+    # write the deck as signoff does, models and seed first
+    hbt, res, vdd = CORNERS[corner]
+    models = os.path.join(NGSPICE, "models")
+    deck = (f"{title}\n.lib {models}/cornerHBT.lib {hbt}\n.lib {models}/cornerRES.lib {res}\n"
+            f".option seed={seed}\n.temp 85\n.param vdd={vdd}\n.include {netlist}\n{body}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    shutil.copy(os.path.join(NGSPICE, ".spiceinit"), folder / ".spiceinit")
+
+    # run beside the kit's .spiceinit, one thread
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    try:
+        currents = share.read_currents(str(folder / "fingers.txt"))
+    except share.ShareError:
+        currents = None
+    return result.stdout + result.stderr, currents
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("bench", ["share", "bb_share"])
+def test_bench_goes_straight_to_stepping(tmp_path, bench, corner):
+    print(f"{bench} at {corner}, sample 73010001")
+    log, currents = run_sample(tmp_path, bench, corner, 73010001)
+    assert currents is not None, log[-2000:]
+
+    # the collectors carry IE less the base currents
+    assert sum(currents) == pytest.approx(2e-3, rel=5e-3)
+    assert "NaN" not in log
+
+
+def test_newton_pass_meets_nan(tmp_path):
+    print("share at tt with the plain Newton pass first")
+    log, _ = run_sample(tmp_path, "share", "tt", 73010001, newton_first=True)
+    assert "received NaN" in log
+    assert "gmin stepping" in log
+
+
+def test_sample_lost_after_newton_pass(tmp_path):
+    # this sample of the emitter-ballasted schematic finds no operating point
+    # when gmin stepping follows the failed Newton pass
+    print("share at fast, sample 73010290, with and without the Newton pass")
+    log, currents = run_sample(tmp_path / "newton", "share", "fast", 73010290, newton_first=True)
+    assert currents is None
+    assert "could not be simulated" in log
+    log, currents = run_sample(tmp_path / "stepping", "share", "fast", 73010290)
+    assert currents is not None, log[-2000:]
+
+
+def test_same_currents_either_way(tmp_path):
+    print("bb_share at slow, sample 73010001, both ways")
+    _, stepped = run_sample(tmp_path / "stepping", "bb_share", "slow", 73010001)
+    _, newton = run_sample(tmp_path / "newton", "bb_share", "slow", 73010001, newton_first=True)
+    assert share.worst_finger_pct(stepped) == pytest.approx(share.worst_finger_pct(newton), abs=0.005)

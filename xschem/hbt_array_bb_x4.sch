@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Base-ballasted npn13G2 array, 4 fingers. 10.4 kohm rppd in each base, two shorted dummy strips.} -300 -260 0 0 0.3 0.3 {}
+T {Base-ballasted npn13G2 array, 4 fingers. 69.8 kohm in each base, three 0.5 x 45 um rppd strips in series, two shorted dummy strips.} -300 -260 0 0 0.3 0.3 {}
 T {Fingers are single instances so that benches can probe each one by name.} -300 -220 0 0 0.25 0.25 {}
 N 20 -60 20 -30 {lab=C}
 N -40 0 -20 0 {lab=BF0}
@@ -43,13 +43,23 @@ C {lab_pin.sym} 440 0 0 0 {name=pb3 lab=BF3}
 C {lab_pin.sym} 540 0 0 1 {name=ps3 lab=SUB}
 C {lab_pin.sym} 500 70 0 1 {name=pe3 lab=E}
 N 20 200 20 230 {lab=BF3,BF2,BF1,BF0}
-N 20 290 20 320 {lab=B}
-C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=R[3:0] w=0.5e-6 l=20e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+N 20 290 20 320 {lab=BM3,BM2,BM1,BM0}
+C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=R1[3:0] w=0.5e-6 l=45e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 200 0 0 {name=pr1 lab=BF3,BF2,BF1,BF0}
-C {lab_pin.sym} 20 320 0 0 {name=pr2 lab=B}
-C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=RD[1:0] w=0.5e-6 l=20e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 230 0 0 {name=pd1 lab=SUB}
-C {lab_pin.sym} 200 290 0 0 {name=pd2 lab=SUB}
+C {lab_pin.sym} 20 320 0 0 {name=pr2 lab=BM3,BM2,BM1,BM0}
+N 100 200 100 230 {lab=BM3,BM2,BM1,BM0}
+N 100 290 100 320 {lab=BN3,BN2,BN1,BN0}
+C {sg13g2_pr/rppd.sym} 100 260 0 0 {name=R2[3:0] w=0.5e-6 l=45e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 200 0 0 {name=pr3 lab=BM3,BM2,BM1,BM0}
+C {lab_pin.sym} 100 320 0 0 {name=pr4 lab=BN3,BN2,BN1,BN0}
+N 180 200 180 230 {lab=BN3,BN2,BN1,BN0}
+N 180 290 180 320 {lab=B}
+C {sg13g2_pr/rppd.sym} 180 260 0 0 {name=R3[3:0] w=0.5e-6 l=45e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 200 0 0 {name=pr5 lab=BN3,BN2,BN1,BN0}
+C {lab_pin.sym} 180 320 0 0 {name=pr6 lab=B}
+C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=RD[1:0] w=0.5e-6 l=45e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 230 0 0 {name=pd1 lab=SUB}
+C {lab_pin.sym} 300 290 0 0 {name=pd2 lab=SUB}
 C {iopin.sym} -240 -160 0 0 {name=p8 lab=C}
 C {iopin.sym} -240 -130 0 0 {name=p9 lab=B}
 C {iopin.sym} -240 -100 0 0 {name=p10 lab=E}

@@ -2,7 +2,7 @@
 
 from pencillayout import draw, leaves, tech
 from pencillayout.primitives import guard_ring
-from pencillayout.primitives.sizes import check_range
+from pencillayout.primitives.sizes import check_choice, check_range
 
 # Finger pitch: the npn13G2 substrate ties (6.3 um across) abut, which
 # npnG2.f allows
@@ -23,10 +23,15 @@ TRACK_PITCH = 900
 BALLAST_SPACE = 1000
 # Space from the array contents to the inner edge of the ring
 RING_CLEARANCE = 800
+# Folded base ballasts: Metal1 bar for the far ends, below the foot jumpers
+FAR_BAR_SPACE = 300
+FAR_BAR_HEIGHT = 400
 
 FINGERS = (2, 16)
 BALLAST_WIDTH = (tech.RPPD_MIN_WIDTH, 5000)
 BALLAST_LENGTH = (500, 50000)
+# An odd count keeps the far end of every ballast at the bottom
+BALLAST_STRIPS = (1, 3)
 
 
 def ballast_ohm(width, length, sheet=260.0, head=70e-6):
@@ -54,19 +59,23 @@ def hbt_array_eb(layout, name, fingers, ballast_width=1000, ballast_length=1660)
     return _ballasted_array(layout, name, fingers, "emitter", ballast_width, ballast_length)
 
 
-def hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=20000):
+def hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=45000, ballast_strips=3):
     """npn13G2 fingers in a row with one rppd ballast in each base.
+
+    Each ballast is `ballast_strips` rppd strips in series, folded under its
+    finger. The default, three 0.5 x 45 um strips, is 69.8 kohm.
 
     Ports: C and E (common collector and emitter), B (the far ends of the
     ballasts), SUB (the guard ring, also the tie of the dummy strips).
     """
-    return _ballasted_array(layout, name, fingers, "base", ballast_width, ballast_length)
+    return _ballasted_array(layout, name, fingers, "base", ballast_width, ballast_length, ballast_strips)
 
 
-def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_length):
+def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_length, strips=1):
     check_range("fingers", fingers, FINGERS)
     check_range("ballast_width", ballast_width, BALLAST_WIDTH, 10, " nm")
     check_range("ballast_length", ballast_length, BALLAST_LENGTH, 10, " nm")
+    check_choice("ballast_strips", strips, BALLAST_STRIPS)
 
     cell = layout.create_cell(name)
     device = leaves.npn13g2(layout)
@@ -94,17 +103,20 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
     lowest = min(tracks) - STRAP_WIDTH // 2
     body_top = tech.snap(lowest - 700 - leaves.RPPD_HEAD)
     body_bottom = body_top - ballast_length
-    strip_x = [tech.snap(centre + (index - (fingers - 1) / 2) * pitch)
-               for index in range(-1, fingers + 1)]
+    count = fingers * strips
+    strip_x = [tech.snap(centre + (index - (count - 1) / 2) * pitch)
+               for index in range(-1, count + 1)]
     for x in strip_x:
         leaves.place(cell, strip, x - ballast_width // 2, body_bottom)
     active_x = strip_x[1:-1]
+    near_x = active_x[::strips]
+    far_x = active_x[strips - 1::strips]
 
     # strap each emitter or base to its ballast through its fan-in track
     half = STRAP_WIDTH // 2
     head_top = body_top + leaves.RPPD_HEAD
     head_bottom = head_top - leaves.RPPD_HEAD_METAL
-    for index, (x_device, x_strip, y_track) in enumerate(zip(device_x, active_x, tracks)):
+    for index, (x_device, x_strip, y_track) in enumerate(zip(device_x, near_x, tracks)):
         if ballasted == "emitter":
             draw.box(cell, tech.METAL2, x_device - half, y_track - half, x_device + half,
                      EMITTER_PAD_BOTTOM + 100)
@@ -120,12 +132,26 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
         draw.via_stack(cell, x_strip - ballast_width // 2 + 20, head_bottom,
                        x_strip + ballast_width // 2 - 20, head_top)
 
-    # join the far ends of the ballasts
+    # chain the strips of each ballast, foot and head in turn
     foot_top = body_bottom - leaves.RPPD_HEAD + leaves.RPPD_HEAD_METAL
     foot_bottom = body_bottom - leaves.RPPD_HEAD
-    bar_bottom = foot_bottom - 400
-    draw.box(cell, tech.METAL1, active_x[0] - ballast_width // 2 + 20, bar_bottom,
-             active_x[-1] + ballast_width // 2 - 20, foot_top)
+    inset = ballast_width // 2 - 20
+    for finger in range(fingers):
+        for step in range(strips - 1):
+            here = finger * strips + step
+            low, high = (foot_bottom, foot_top) if step % 2 == 0 else (head_bottom, head_top)
+            draw.box(cell, tech.METAL1, active_x[here] - inset, low, active_x[here + 1] + inset, high)
+
+    # join the far ends of the ballasts
+    if strips == 1:
+        bar_bottom = foot_bottom - 400
+        bar_top = foot_top
+    else:
+        bar_top = foot_bottom - FAR_BAR_SPACE
+        bar_bottom = bar_top - FAR_BAR_HEIGHT
+        for x in far_x:
+            draw.box(cell, tech.METAL1, x - inset, bar_bottom, x + inset, foot_top)
+    draw.box(cell, tech.METAL1, far_x[0] - inset, bar_bottom, far_x[-1] + inset, bar_top)
 
     # ring around everything drawn so far
     outer = guard_ring.ring_around(cell, RING_CLEARANCE)
@@ -137,7 +163,7 @@ def _ballasted_array(layout, name, fingers, ballasted, ballast_width, ballast_le
             draw.box(cell, tech.METAL1, min(near, ring_edge), low, max(near, ring_edge), high)
 
     # port labels
-    far_end = (bar_bottom + foot_top) // 2
+    far_end = (bar_bottom + bar_top) // 2
     draw.label(cell, "Metal1", "C", centre, (COLLECTOR_STRIP[1] + COLLECTOR_STRIP[3]) // 2)
     if ballasted == "emitter":
         draw.label(cell, "Metal1", "B", centre, (BASE_STRIP[1] + BASE_STRIP[3]) // 2)
