@@ -283,9 +283,12 @@ Swept cells and their figures
 -----------------------------
 
 The figures below come from ``signoff run signoff/primitives.toml`` inside
-``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. Areas and wiring
-capacitance are Magic's, from the extracted netlists, and every row was
-simulated on those netlists.
+``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. The
+``hbt_array_bb`` cells and the ``ballast_share`` and ``bb_share`` rows are the
+exception. Their figures come from ``signoff run signoff/primitives.toml
+--only drc,lvs,pex`` and ``--only spec`` in a work tree of commit ca4f525,
+which raised the base ballast. Areas and wiring capacitance are Magic's, from
+the extracted netlists, and every row was simulated on those netlists.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +303,8 @@ simulated on those netlists.
      - 226.45, 431.76, 910.41
      - 5.64, 12.21, 29.43
    * - ``hbt_array_bb_x2``, ``_x4``, ``_x8``
-     - 517.69, 954.08, 1894.90
-     - 13.93, 24.62, 50.70
+     - 919.45, 1674.62, 3253.01
+     - 48.63, 86.96, 165.86
    * - ``hbt_pair_cc_x1``, ``_x2``, ``_x4``
      - 342.33, 493.78, 705.24
      - 3.94, 13.23, 29.33
@@ -348,9 +351,9 @@ limits are the project's own, and their reasons stand beside them in
    * - ``bb_share``
      - the same on ``hbt_array_bb_x4``
      - at most 20%
-     - 14.77%
-     - 13.02%
-     - 16.14%
+     - 10.05%
+     - 7.83%
+     - 12.94%
    * - ``cc_offset_x1``
      - VBE of A less B, diode-connected at 100 uA, ``hbt_pair_cc_x1``
      - within 20 mV
@@ -420,6 +423,40 @@ limits are the project's own, and their reasons stand beside them in
 
 The ratio 1 mirrors have rows of their own, with the same limits as the ratio
 4 mirrors of their polarity.
+
+Twenty samples leave a wide sampling error on mean plus 3 sigma, so the two
+share rows were also drawn with 200 samples on commit ca4f525, with
+``signoff sim signoff/primitives.toml bb_share share --samples 200 --seed N
+--corner tt,slow,fast``. The worst single sample is given after the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - seed
+     - tt
+     - slow
+     - fast
+   * - ``ballast_share``
+     - 7301
+     - 4.82% (5.67%)
+     - 4.86% (5.72%)
+     - 4.77% (5.62%)
+   * - ``ballast_share``
+     - 5119
+     - 4.46% (5.03%)
+     - 4.49% (5.09%)
+     - 4.41% (4.96%)
+   * - ``bb_share``
+     - 7301
+     - 10.95% (12.16%)
+     - 8.34% (9.14%)
+     - 14.36% (16.15%)
+   * - ``bb_share``
+     - 5119
+     - 11.42% (11.01%)
+     - 8.69% (8.38%)
+     - 14.97% (14.44%)
 
 The checks of a figure against a hand calculation are tests. One junction
 unit is 1.8625 fF at zero bias by the npn13G2 model card (cbco, cjc and cjep at
