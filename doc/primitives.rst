@@ -56,8 +56,10 @@ places npn13G2 fingers (one 0.07 x 0.9 um emitter each) at a pitch of 6.3 um,
 where their substrate ties abut, and puts an rppd ballast in each emitter. The
 ballasts sit in one row under the fingers with a shorted dummy strip at each
 end, and Metal2 fan-in tracks carry each emitter to its strip.
-``hbt_array_bb`` is the same with the ballast in each base (default 0.5 x 20
-um, 10.4 kohm) and the emitters joined on Metal2.
+``hbt_array_bb(layout, name, fingers, ballast_width=500, ballast_length=45000, ballast_strips=3)``
+puts the ballast in each base instead and joins the emitters on Metal2. Each
+base ballast is folded into ``ballast_strips`` rppd strips in series under its
+finger, so the default ballast is three 0.5 x 45 um strips (69.8 kohm).
 
 .. list-table::
    :header-rows: 1
@@ -70,6 +72,8 @@ um, 10.4 kohm) and the emitters joined on Metal2.
      - 500 to 5000 nm, a multiple of 10 nm
    * - ``ballast_length``
      - 500 to 50000 nm, a multiple of 10 nm
+   * - ``ballast_strips``
+     - 1 or 3, ``hbt_array_bb`` only
 
 The ports are C, B and E, and SUB on the ring. The emitter or base of finger
 k is labelled ``EFk`` or ``BFk``, so that a bench can probe each finger on the
@@ -81,10 +85,52 @@ extracted netlist.
 .. image:: images/hbt_array_bb_x4.png
    :width: 80%
 
-The emitter ballast is 499 ohm, which drops 250 mV at 0.5 mA a finger. The
-base ballast only degenerates a finger by R/beta, about 21 ohm against 1/gm of
-62 ohm at 0.5 mA and 85 C, so use the emitter-ballasted array where the
-current share matters.
+The emitter ballast is 499 ohm, which drops 250 mV at 0.5 mA a finger. A base
+ballast degenerates a finger only through its bias drop, IC R / beta, and the
+current gain of the npn13G2 spreads widely over the corners. The fast corner,
+with the highest gain and the lowest rppd sheet, therefore sets the size of the
+ballast, and the slow corner sets the largest drop that you must allow for at B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current gain at 0.5 mA, 85 C
+     - default ballast
+     - drop at 0.5 mA
+   * - tt
+     - 507
+     - 69.8 kohm
+     - 69 mV
+   * - slow
+     - 286
+     - 76.7 kohm
+     - 134 mV
+   * - fast
+     - 949
+     - 62.9 kohm
+     - 33 mV
+
+The kit draws the area of each npn13G2 with a 10% sigma. Without a ballast, a
+finger current follows its area, and the worst of four fingers, taken as mean
+plus 3 sigma, lies about 2.6 sigma of a finger above the mean (26%). A finger
+holds its own current against the spread with a voltage D of about 45 mV at
+85 C. By hand, D is n VT (31 mV, or 36 mV with the high-injection knee) plus
+10 to 17 mV across the emitter resistance, less about 6 mV of self-heating,
+and a schematic run gives 43 to 53 mV. A bias drop Vd cuts the spread of each
+finger to D / (D + Vd) of the area sigma. The ``bb_share`` row allows 20% over
+20 samples, and the ballast is sized for about 15% over 200 samples to leave
+room for the sampling error of 20 samples. That needs a spread of 0.58 of the
+area sigma, so a drop of at least 33 mV at the fast corner. The first 10.4
+kohm ballast dropped 5 mV there and read 21.9% over 200 samples.
+
+Note that the kit scales the saturation and base currents of a finger
+together, so the current gain has no spread from finger to finger in
+simulation. In silicon a gain mismatch adds Vd / (D + Vd) of its own sigma to
+the finger current, which is about 0.4 of it at the fast corner and 0.7 at the
+slow corner. Use the emitter-ballasted array where the current share matters,
+because it holds the worst finger under 5% (mean plus 3 sigma) in a quarter of
+the area.
 
 HBT pairs
 ---------
@@ -484,13 +530,15 @@ Swept cells and their figures
 -----------------------------
 
 The figures below come from ``signoff run signoff/primitives.toml`` inside
-``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20. The nmos mirror
-cells and rows come from
-``signoff run signoff/primitives.toml --only drc,lvs,pex,spec`` on branch
-fix-mirror at commit 0ddd93d, after their gates went to 2 um, and that run gave
-the same pmos mirror figures as before. Areas and wiring capacitance are
-Magic's, from the extracted netlists, and every row was simulated on those
-netlists.
+``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20, with two
+exceptions. The nmos mirror cells and rows come from ``signoff run
+signoff/primitives.toml --only drc,lvs,pex,spec`` at commit 0ddd93d, after
+their gates went to 2 um, and that run gave the same pmos mirror figures as
+before. The ``hbt_array_bb`` cells and the ``ballast_share`` and ``bb_share``
+rows come from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` and
+``--only spec`` at commit ca4f525, which raised the base ballast. Areas and
+wiring capacitance are Magic's, from the extracted netlists, and every row was
+simulated on those netlists.
 
 .. list-table::
    :header-rows: 1
@@ -505,8 +553,8 @@ netlists.
      - 226.45, 431.76, 910.41
      - 5.64, 12.21, 29.43
    * - ``hbt_array_bb_x2``, ``_x4``, ``_x8``
-     - 517.69, 954.08, 1894.90
-     - 13.93, 24.62, 50.70
+     - 919.45, 1674.62, 3253.01
+     - 48.63, 86.96, 165.86
    * - ``hbt_pair_cc_x1``, ``_x2``, ``_x4``
      - 342.33, 493.78, 705.24
      - 3.94, 13.23, 29.33
@@ -553,9 +601,9 @@ limits are the project's own, and their reasons stand beside them in
    * - ``bb_share``
      - the same on ``hbt_array_bb_x4``
      - at most 20%
-     - 14.77%
-     - 13.02%
-     - 16.14%
+     - 10.05%
+     - 7.83%
+     - 12.94%
    * - ``cc_offset_x1``
      - VBE of A less B, diode-connected at 100 uA, ``hbt_pair_cc_x1``
      - within 20 mV
@@ -649,6 +697,40 @@ limits are the project's own, and their reasons stand beside them in
 
 The ratio 1 mirrors have the same limits as the ratio 4 mirrors of their
 polarity.
+
+Twenty samples leave a wide sampling error on mean plus 3 sigma, so the two
+share rows were also drawn with 200 samples on commit ca4f525, with
+``signoff sim signoff/primitives.toml bb_share share --samples 200 --seed N
+--corner tt,slow,fast``. The worst single sample is given after the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - seed
+     - tt
+     - slow
+     - fast
+   * - ``ballast_share``
+     - 7301
+     - 4.82% (5.67%)
+     - 4.86% (5.72%)
+     - 4.77% (5.62%)
+   * - ``ballast_share``
+     - 5119
+     - 4.46% (5.03%)
+     - 4.49% (5.09%)
+     - 4.41% (4.96%)
+   * - ``bb_share``
+     - 7301
+     - 10.95% (12.16%)
+     - 8.34% (9.14%)
+     - 14.36% (16.15%)
+   * - ``bb_share``
+     - 5119
+     - 11.42% (11.01%)
+     - 8.69% (8.38%)
+     - 14.97% (14.44%)
 
 The checks of a figure against a hand calculation are tests. One junction
 unit is 1.8625 fF at zero bias by the npn13G2 model card (cbco, cjc and cjep at
