@@ -183,6 +183,20 @@ capacitance on the collectors of ``hbt_pair_cn_x1`` as it was (18.441 fF on
 collector A at the typical corner with the collectors open and tied alike,
 from the earlier AC form of the ``cn_cap`` bench with the pair biased).
 
+The ``cn_cap`` bench takes each capacitance from the 1 GHz component of the
+current that a 1 mV sine drives through it, in a transient that starts from
+the known DC state with ``uic``. Every device of the bench has its
+base-emitter junction at zero bias, and ngspice does not find the operating
+point of such an npn13G2 at 24 C and above by its first Newton solve. The
+self-heating model then hands a NaN temperature to the gmin-stepping fallback,
+which failed in about 3 of 1000 mismatch samples at 27 C and 85 C however the
+solver options were set. The transient needs no operating point and converged
+in all 1,260 runs tried (two draws of 200 samples at three corners, and the 60
+runs of the sign-off). It reads the same neutralising capacitance as the
+earlier AC bench, 6.2980 against 6.2979 fF at the typical corner. The
+collector figure is 0.45 fF lower (17.99 against 18.44 fF), because the pair
+now sits at zero bias too rather than at 0.25 mA a side.
+
 .. image:: images/hbt_pair_cc_x4.png
    :width: 80%
 
@@ -530,15 +544,11 @@ Swept cells and their figures
 -----------------------------
 
 The figures below come from ``signoff run signoff/primitives.toml`` inside
-``.ci/run`` on a clean clone of commit 06c13a3, on 2026-12-20, with two
-exceptions. The nmos mirror cells and rows come from ``signoff run
-signoff/primitives.toml --only drc,lvs,pex,spec`` at commit 0ddd93d, after
-their gates went to 2 um, and that run gave the same pmos mirror figures as
-before. The ``hbt_array_bb`` cells and the ``ballast_share`` and ``bb_share``
-rows come from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` and
-``--only spec`` at commit ca4f525, which raised the base ballast. Areas and
+``.ci/run`` on a clean clone of commit 5a8f59d, on 2026-12-21. Areas and
 wiring capacitance are Magic's, from the extracted netlists, and every row was
-simulated on those netlists.
+simulated on those netlists. Tying the dummy collectors of the HBT pairs to
+the ring took 0.55 to 1.58 fF off each pair's wiring figure, because the
+capacitance of those collectors now lies on SUB.
 
 .. list-table::
    :header-rows: 1
@@ -557,13 +567,13 @@ simulated on those netlists.
      - 48.63, 86.96, 165.86
    * - ``hbt_pair_cc_x1``, ``_x2``, ``_x4``
      - 342.33, 493.78, 705.24
-     - 3.94, 13.23, 29.33
+     - 3.39, 12.68, 28.28
    * - ``hbt_pair_cc_r8``
      - 858.61
-     - 26.71
+     - 25.13
    * - ``hbt_pair_cn_x1``, ``_x2``, ``_x4``
      - 730.41, 1285.81, 1967.76
-     - 21.97, 46.06, 83.30
+     - 21.42, 45.51, 82.25
    * - ``res_array_x4``, ``_x8``, ``_x16``
      - 150.23, 279.39, 480.03
      - 8.38, 16.14, 31.63
@@ -607,15 +617,15 @@ limits are the project's own, and their reasons stand beside them in
    * - ``cc_offset_x1``
      - VBE of A less B, diode-connected at 100 uA, ``hbt_pair_cc_x1``
      - within 20 mV
-     - -13.03 to 11.57 mV
-     - -10.75 to 9.54 mV
-     - -15.11 to 13.42 mV
+     - -15.21 to 9.79 mV
+     - -12.51 to 8.06 mV
+     - -17.65 to 11.37 mV
    * - ``cc_offset_x4``
      - the same on ``hbt_pair_cc_x4``
      - within 10 mV
-     - -5.59 to 6.20 mV
-     - -4.37 to 4.85 mV
-     - -6.66 to 7.39 mV
+     - -6.40 to 5.05 mV
+     - -5.01 to 3.96 mV
+     - -7.63 to 6.03 mV
    * - ``cn_side_a``, ``cn_side_b``
      - neutralising capacitance of ``hbt_pair_cn_x1`` at zero bias, 1 GHz
      - 5.0 to 7.5 fF
@@ -625,9 +635,9 @@ limits are the project's own, and their reasons stand beside them in
    * - ``cn_difference``
      - side A less side B
      - within 2 fF
-     - -1.23 to 1.37 fF
-     - -1.31 to 1.46 fF
-     - -1.14 to 1.27 fF
+     - -1.19 to 1.31 fF
+     - -1.27 to 1.40 fF
+     - -1.10 to 1.22 fF
    * - ``res_ratio_x4``, ``_x8``, ``_x16``
      - resistance of A over B, less one
      - within 4%, 3%, 2%
@@ -698,10 +708,14 @@ limits are the project's own, and their reasons stand beside them in
 The ratio 1 mirrors have the same limits as the ratio 4 mirrors of their
 polarity.
 
-Twenty samples leave a wide sampling error on mean plus 3 sigma, so the two
-share rows were also drawn with 200 samples on commit ca4f525, with
-``signoff sim signoff/primitives.toml bb_share share --samples 200 --seed N
---corner tt,slow,fast``. The worst single sample is given after the figure.
+Twenty samples leave a wide sampling error on mean plus 3 sigma, so the
+sampled HBT rows were also drawn with 200 samples and two other seeds, with
+``signoff sim signoff/primitives.toml BENCH --samples 200 --seed N --corner
+tt,slow,fast``: the share rows on commit ca4f525, and the pair rows on commit
+5a8f59d. The share rows give mean plus 3 sigma with the worst single sample
+after it, and the pair rows mean less and plus 3 sigma. Every one of the 6,000
+runs converged. The nmos and
+pmos mirror rows have their own draw under MOS mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +745,36 @@ share rows were also drawn with 200 samples on commit ca4f525, with
      - 11.42% (11.01%)
      - 8.69% (8.38%)
      - 14.97% (14.44%)
+   * - ``cc_offset_x1``
+     - 7301
+     - -13.44 to 13.35 mV
+     - -11.08 to 11.01 mV
+     - -15.59 to 15.48 mV
+   * - ``cc_offset_x1``
+     - 5309
+     - -11.61 to 12.13 mV
+     - -9.57 to 10.00 mV
+     - -13.47 to 14.07 mV
+   * - ``cc_offset_x4``
+     - 7301
+     - -5.84 to 5.87 mV
+     - -4.57 to 4.60 mV
+     - -6.97 to 7.01 mV
+   * - ``cc_offset_x4``
+     - 5309
+     - -5.41 to 5.21 mV
+     - -4.24 to 4.08 mV
+     - -6.46 to 6.22 mV
+   * - ``cn_difference``
+     - 7301
+     - -1.37 to 1.28 fF
+     - -1.46 to 1.37 fF
+     - -1.27 to 1.19 fF
+   * - ``cn_difference``
+     - 5309
+     - -1.37 to 1.37 fF
+     - -1.46 to 1.46 fF
+     - -1.27 to 1.27 fF
 
 The checks of a figure against a hand calculation are tests. One junction
 unit is 1.8625 fF at zero bias by the npn13G2 model card (cbco, cjc and cjep at
