@@ -136,6 +136,20 @@ def test_crossing_needs_a_temperature():
     assert ".param vdd=1.5" in lines and ".temp -40" in lines
 
 
+def test_seed_takes_the_mismatch_sections():
+    lines = spice.header("fast", 85, seed=73010001)
+    print(lines)
+    assert "hbt_bcs_mismatch" in lines and "res_bcs_mismatch" in lines and "mos_ff_mismatch" in lines
+    assert ".option seed=73010001" in lines and ".temp 85" in lines
+    assert "_mismatch" not in spice.header("fast") and "seed" not in spice.header("fast")
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, "7", True])
+def test_garbled_seed_fails(seed):
+    with pytest.raises(spice.SpiceError, match="seed"):
+        spice.header("tt", seed=seed)
+
+
 def test_broken_deck_fails_clearly():
     print("running a deck with an unknown subcircuit")
     deck = "* broken\nV1 a 0 DC 1\nXQ a a 0 0 no_such_device\n.control\nop\necho \"x = 1\"\n.endc\n"

@@ -7,15 +7,10 @@ import sys
 
 import pytest
 
+from pencillayout.logdet import spice
 from pencillayout.measure import share
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NGSPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-
-# Mismatch libraries and supply of each corner; the rows run at 85 C
-CORNERS = {"tt": ("hbt_typ_mismatch", "res_typ_mismatch", 1.5),
-           "slow": ("hbt_wcs_mismatch", "res_wcs_mismatch", 1.35),
-           "fast": ("hbt_bcs_mismatch", "res_bcs_mismatch", 1.65)}
 BENCHES = {"share": "hbt_array_eb_x4", "bb_share": "hbt_array_bb_x4"}
 
 
@@ -94,14 +89,11 @@ def run_sample(folder, bench, corner, seed, newton_first=False):
     if newton_first:
         body = body.replace(".options noopiter", "")
 
-    # write the deck as signoff does, models and seed first
-    hbt, res, vdd = CORNERS[corner]
-    models = os.path.join(NGSPICE, "models")
-    deck = (f"{title}\n.lib {models}/cornerHBT.lib {hbt}\n.lib {models}/cornerRES.lib {res}\n"
-            f".option seed={seed}\n.temp 85\n.param vdd={vdd}\n.include {netlist}\n{body}")
+    # write the deck as signoff does, models and seed first; the rows run at 85 C
+    deck = f"{title}\n{spice.header(corner, 85, seed)}.include {netlist}\n{body}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    shutil.copy(os.path.join(NGSPICE, ".spiceinit"), folder / ".spiceinit")
+    shutil.copy(os.path.join(spice.NGSPICE, ".spiceinit"), folder / ".spiceinit")
 
     # run beside the kit's .spiceinit, one thread
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -52,8 +52,12 @@ def vdd_of(name):
     return corner_of(name).vdd
 
 
-def header(corner, temp=None):
-    """Library, supply and temperature lines of a corner."""
+def header(corner, temp=None, seed=None):
+    """Library, supply and temperature lines of a corner.
+
+    With a seed, the libraries' mismatch sections are taken and the seed set,
+    so that the run is one repeatable mismatch sample.
+    """
     chosen = corner_of(corner)
     if temp is None:
         temp = chosen.temp
@@ -61,12 +65,17 @@ def header(corner, temp=None):
         raise SpiceError(f"corner {corner!r} has no temperature of its own; pass temp")
     if not isinstance(temp, (int, float)) or not math.isfinite(temp):
         raise SpiceError(f"temperature must be a finite number, got {temp!r}")
-    lines = [f".lib {os.path.join(MODELS, 'cornerHBT.lib')} {chosen.hbt}",
-             f".lib {os.path.join(MODELS, 'cornerRES.lib')} {chosen.res}",
-             f".lib {os.path.join(MODELS, 'cornerCAP.lib')} {chosen.cap}",
-             f".lib {os.path.join(MODELS, 'cornerMOSlv.lib')} {chosen.mos}",
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SpiceError(f"seed must be a whole number from 1, got {seed!r}")
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f".lib {os.path.join(MODELS, 'cornerHBT.lib')} {chosen.hbt}{suffix}",
+             f".lib {os.path.join(MODELS, 'cornerRES.lib')} {chosen.res}{suffix}",
+             f".lib {os.path.join(MODELS, 'cornerCAP.lib')} {chosen.cap}{suffix}",
+             f".lib {os.path.join(MODELS, 'cornerMOSlv.lib')} {chosen.mos}{suffix}",
              f".param vdd={chosen.vdd}",
              f".temp {temp}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 
