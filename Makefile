@@ -63,15 +63,21 @@ check: all venv
 test: venv
 	$(PYTHON) -m pytest -v tests
 
-# Every HBT cell must hold npn13G2 devices, each in its ring. On the lone
-# guard rings the ring check stands in for LVS.
+# Every HBT cell and detector cell must hold npn13G2 devices, each in its
+# ring. On the lone guard rings the ring check stands in for LVS.
 rings: layouts venv
 	$(PYTHON) -m pencillayout.checks.rings $(filter $(BUILD)/gds/guard_ring_%,$(GDS)) \
-	  --hbt $(filter $(BUILD)/gds/hbt_%,$(GDS))
+	  --hbt $(filter $(BUILD)/gds/hbt_% $(BUILD)/gds/logdet_%,$(GDS))
 
+# Both configurations run even when the first fails
 signoff: all venv
-	signoff run signoff/primitives.toml 2>&1 | tee $(BUILD)/signoff-primitives.txt; \
-	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $(BUILD)/signoff-primitives.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@status=0; \
+	for config in primitives logdet; do \
+	  signoff run signoff/$$config.toml 2>&1 | tee $(BUILD)/signoff-$$config.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $(BUILD)/signoff-$$config.txt | \
+	    grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # pictures for doc/primitives.rst, committed beside their script
 images: layouts venv
