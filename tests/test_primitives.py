@@ -9,7 +9,7 @@ from pencillayout.primitives import hbt_array
 
 @pytest.mark.parametrize("name", ["eb_fingers_2", "eb_fingers_16", "eb_width_500", "eb_width_5000",
                                   "bb_fingers_16", "bb_length_50000", "bb_strips_1", "bb_strips_3",
-                                  "cc_fingers_4", "cc_ratio_24", "cn_units_1", "cn_units_24", "res_units_4",
+                                  "cc_fingers_4", "cc_ratio_24", "cn_units_1", "cn_units_24", "res_units_2", "res_units_4",
                                   "res_units_32", "res_width_500", "res_length_50000", "ring_2000", "ring_500000",
                                   "ring_width_19465"])
 def test_bound_is_accepted(verdicts, name):
@@ -28,7 +28,8 @@ def test_bound_is_accepted(verdicts, name):
     ("cc_ratio_2", "ratio must be one of 1, 8, 24"), ("cc_ratio_8_fingers_2", "fingers must be 1"),
     ("cn_units_0", "units must be 1 to 24"), ("cn_units_25", "units must be 1 to 24"),
     ("cn_units_odd_two_rows", "units must be a multiple of 2"),
-    ("res_units_3", "units must be 4 to 32"), ("res_units_36", "units must be 4 to 32"),
+    ("res_units_1", "units must be 2 to 32"), ("res_units_3", "units must be 2 or a multiple of 4"),
+    ("res_units_36", "units must be 2 to 32"),
     ("res_width_495", "width must be 500 to 5000"), ("res_width_505", "width must be a multiple of 10"),
     ("res_width_5005", "width must be 500 to 5000"), ("res_length_995", "length must be 1000 to 50000"),
     ("res_length_50005", "length must be 1000 to 50000"),

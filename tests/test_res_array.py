@@ -46,8 +46,18 @@ def test_overlapping_links_get_their_own_tracks():
     assert numbers[0] == numbers[2]
 
 
-@pytest.mark.parametrize("units, message", [(3, "units must be 4 to 32"), (36, "units must be 4 to 32"),
-                                            (6, "units must be a multiple of 4")])
+def test_two_units_are_single_strips():
+    order = res_array.strip_order(2)
+    ports = res_array.port_ends(order)
+    print(order, ports)
+    assert order == ["A", "B"]
+    assert res_array.series_links(order) == []
+    assert ports == {"A1": (0, "bottom"), "A2": (0, "top"), "B1": (1, "bottom"), "B2": (1, "top")}
+
+
+@pytest.mark.parametrize("units, message", [(1, "units must be 2 to 32"), (36, "units must be 2 to 32"),
+                                            (3, "units must be 2 or a multiple of 4"),
+                                            (6, "units must be 2 or a multiple of 4")])
 def test_units_out_of_range(units, message):
     with pytest.raises(ValueError, match=message):
         res_array.strip_order(units)

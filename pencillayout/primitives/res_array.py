@@ -12,14 +12,18 @@ TRACK_PITCH = 600
 TRACK_START = 700
 RING_CLEARANCE = 800
 
-UNITS = (4, 32)
+UNITS = (2, 32)
 WIDTH = (tech.RPPD_MIN_WIDTH, 5000)
 LENGTH = (1000, 50000)
 
 
 def strip_order(units):
-    """Resistor of each active strip, in ABBA groups from the left."""
-    check_range("units", units, UNITS, 4)
+    """Resistor of each active strip: A and B for two strips, else ABBA groups from the left."""
+    check_range("units", units, UNITS)
+    if units != 2 and units % 4:
+        raise ValueError(f"units must be 2 or a multiple of 4, got {units}")
+    if units == 2:
+        return ["A", "B"]
     return ["ABBA"[index % 4] for index in range(units)]
 
 
@@ -66,7 +70,8 @@ def _tracks(links):
 def res_array(layout, name, units, width=1000, length=5000):
     """rppd strips in one row, two resistors A and B interdigitated in ABBA order.
 
-    Each resistor is its `units` / 2 strips in series. A dummy strip at each
+    Each resistor is its `units` / 2 strips in series; with two units each
+    is a single strip, side by side. A dummy strip at each
     end has both heads on the ring. Ports: A1, A2, B1, B2 and SUB (the ring).
     """
     order = strip_order(units)

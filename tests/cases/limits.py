@@ -48,6 +48,8 @@ CASES = [
     ("cn_units_24", lambda layout: hbt_pair_cn(layout, "a", 2, units=24)),
     ("cn_units_25", lambda layout: hbt_pair_cn(layout, "a", 1, units=25)),
     ("cn_units_odd_two_rows", lambda layout: hbt_pair_cn(layout, "a", 4, units=3)),
+    ("res_units_1", lambda layout: res_array(layout, "a", 1)),
+    ("res_units_2", lambda layout: res_array(layout, "a", 2)),
     ("res_units_3", lambda layout: res_array(layout, "a", 3)),
     ("res_units_4", lambda layout: res_array(layout, "a", 4)),
     ("res_units_32", lambda layout: res_array(layout, "a", 32)),
