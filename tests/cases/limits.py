@@ -11,6 +11,7 @@ from pencillayout import leaves
 from pencillayout.primitives.guard_ring import guard_ring
 from pencillayout.primitives.hbt_array import hbt_array_bb, hbt_array_eb
 from pencillayout.primitives.hbt_pair import hbt_pair_cc, hbt_pair_cn
+from pencillayout.primitives.hbt_rect import hbt_rect
 from pencillayout.primitives.res_array import res_array
 from pencillayout.primitives.cap_bank import cap_bank
 from pencillayout.primitives.mos_mirror import mos_mirror
@@ -48,6 +49,15 @@ CASES = [
     ("cn_units_24", lambda layout: hbt_pair_cn(layout, "a", 2, units=24)),
     ("cn_units_25", lambda layout: hbt_pair_cn(layout, "a", 1, units=25)),
     ("cn_units_odd_two_rows", lambda layout: hbt_pair_cn(layout, "a", 4, units=3)),
+    ("rect_units_1", lambda layout: hbt_rect(layout, "a", 1)),
+    ("rect_units_2", lambda layout: hbt_rect(layout, "a", 2)),
+    ("rect_units_3", lambda layout: hbt_rect(layout, "a", 3)),
+    ("rect_units_4", lambda layout: hbt_rect(layout, "a", 4)),
+    ("rect_units_6", lambda layout: hbt_rect(layout, "a", 6)),
+    ("rect_units_8", lambda layout: hbt_rect(layout, "a", 8)),
+    ("rect_units_16", lambda layout: hbt_rect(layout, "a", 16)),
+    ("rect_units_text", lambda layout: hbt_rect(layout, "a", "4")),
+    ("rect_units_float", lambda layout: hbt_rect(layout, "a", 4.0)),
     ("res_units_3", lambda layout: res_array(layout, "a", 3)),
     ("res_units_4", lambda layout: res_array(layout, "a", 4)),
     ("res_units_32", lambda layout: res_array(layout, "a", 32)),

@@ -1,0 +1,3 @@
+* a subcircuit cut short
+.subckt cell INA GND
+Cw0 INA GND 1.5e-15

@@ -1,0 +1,2 @@
+* capacitors outside any subcircuit
+Cw0 INA GND 1.5e-15
