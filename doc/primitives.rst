@@ -206,6 +206,109 @@ now sits at zero bias too rather than at 0.25 mA a side.
 .. image:: images/hbt_pair_cn_x1.png
    :width: 100%
 
+Rectifier triplet
+-----------------
+
+``hbt_rect(layout, name, units)`` draws the emitter-coupled rectifier of a
+detector tap. Two input devices A and B and a reference device R of ``units``
+units share one emitter, and every device is an npn13G2 of one emitter. A and
+B stand side by side at the centre of one row with half of the reference
+units on either side, so the centroid of A and B lies on that of R
+(``D R R A B R R D`` for four units). Each dummy has every terminal on SUB. The
+row is routed by the pair router, with the collector tracks on one side of the
+row and the base and emitter tracks on the other. The sweep cells are
+``hbt_rect_x2``, ``_x4`` and ``_x8``, and the detector's tap places a four-unit
+cell.
+
+.. code-block:: python
+
+   from pencillayout.primitives.hbt_rect import hbt_rect
+
+   build.write(hbt_rect(layout, "tap_rectifier", 4))
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``units``
+     - 2, 4 or 8 (a whole number)
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - C
+     - collectors of A and B
+   * - BA, BB
+     - bases of A and B
+   * - CR, BR
+     - collector and base of R
+   * - E
+     - the common emitter
+   * - SUB
+     - the ptap ring and every terminal of the dummies
+
+With every base at one level, A and B carry 2 / (2 + n) of the tail: 50%,
+33.3% and 20% for two, four and eight units. They carry almost all of it once
+one input is a few VT above the others, so a tap passes a standing current of
+2 / (2 + n) of its tail that the detector must subtract. Base current of R
+through a common-mode network lowers R's base and raises the share, to 33.7
+to 35.7% in ``logdet_tap``.
+
+Each base carries 0.59 fF of wiring in every size, 0.24 fF of it to E,
+because the emitter drop of each input device passes over its base track. The
+collector C carries 1.59 fF. These figures are Magic's, summed from the
+extracted netlists with
+``python3 -m pencillayout.measure.netcap build/extracted/CELL.spice BA BB C``.
+``signoff extract`` takes about 1 s for each of the three cells. In the run
+named below the three cells have areas of 493.78, 645.23 and 948.14 um2 and
+11.07, 16.84 and 28.40 fF of wiring in all.
+
+The ``rect_share`` bench holds every base 0.12 V below the supply, both
+collectors on the supply and a 60 uA tail on ``hbt_rect_x4``, and prints the
+collector current of A and B over the tail. The kit draws each npn13G2 area
+with a 10% sigma, so the share of the four-unit cell has a sigma of (1 - 1/3)
+x sqrt(1/2 + 1/4) x 10% of its value by hand, 1.92 points. The detector
+subtracts a copy of the nominal share, so this spread reaches the output as an
+offset of each tap. The table gives the rows of
+``signoff run signoff/primitives.toml`` on commit 308564f, at 27 C, and a draw
+of 200 samples made with
+``signoff sim signoff/primitives.toml rect_share --corner tt,slow,fast --samples 200 --seed 4721``
+on the same commit, in which every sample converged. The sampled rows give
+mean less and plus 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``rect_share_x4``
+     - 32.7 to 33.6%
+     - 33.29%
+     - 33.26%
+     - 33.31%
+   * - ``rect_share_x4_mismatch``, 20 samples
+     - 23.5 to 43%
+     - 26.03 to 38.59%
+     - 26.00 to 38.55%
+     - 26.04 to 38.62%
+   * - the same, 200 samples, seed 4721
+     - 23.5 to 43%
+     - 26.85 to 39.40%
+     - 26.82 to 39.36%
+     - 26.87 to 39.43%
+
+The 200 samples give a sigma of 2.09 points, somewhat above the hand figure.
+``tests/test_hbt_rect.py`` compares the share on the schematic with alpha x 2
+/ 6, where alpha is the part of the tail that reaches both collectors. At tt
+the schematic gives 33.289%, and alpha is 0.99868, so the hand figure is
+33.289% too. A cell with two or eight units would read 50% or 20%.
+
 Resistor arrays
 ---------------
 

@@ -45,6 +45,7 @@ The layout scripts run as `klayout -zz -r layout/CELL.py` with `KLAYOUT_PATH` at
 | `hbt_array_bb_x2`, `_x4`, `_x8` | npn13G2 fingers with an rppd ballast in each base | C, B, E, SUB |
 | `hbt_pair_cc_x1`, `_x2`, `_x4`, `hbt_pair_cc_r8` | common-centroid npn13G2 pair, and the 1:8 pair of the PTAT core | CA, BA, EA, CB, BB, EB, SUB |
 | `hbt_pair_cn_x1`, `_x2`, `_x4` | neutralised npn13G2 pair with junction capacitors from each collector to the opposite base | CA, BA, CB, BB, E, SUB |
+| `hbt_rect_x2`, `_x4`, `_x8` | rectifier triplet: npn13G2 input devices A and B and a reference device of 2, 4 or 8 units on one emitter | C, BA, BB, CR, BR, E, SUB |
 | `res_array_x4`, `_x8`, `_x16` | two interdigitated rppd resistors with dummy strips | A1, A2, B1, B2, SUB |
 | `cap_bank_x2`, `_x4`, `_x8` | two common-centroid cap_cmim capacitors inside a ring of dummy units | TA, TB, BOT, SUB |
 | `mos_mirror_n1`, `_n4`, `_p1`, `_p4` | sg13_lv_nmos and sg13_lv_pmos mirrors of ratio 1 and 4 | IN, OUT, S, SUB (nmos) |
