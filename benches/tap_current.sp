@@ -16,8 +16,10 @@ op
 let zero = -1e6 * i(vsum)
 let tail = -1e6 * (i(vsum) + i(vcc) + i(vina) + i(vinb)) - 15
 let share = 100 * zero / tail
+let error = 100 * (tail / 60 - 1)
 echo "zero_ua = $&zero"
 echo "tail_ua = $&tail"
+echo "tail_error_pct = $&error"
 echo "share_pct = $&share"
 
 * INA 0.2 V above the rest level and INB 0.2 V below it, then the reverse
@@ -35,7 +37,9 @@ alter VINB dc = $&high
 op
 let saturated = -1e6 * i(vsum)
 let tail = -1e6 * (i(vsum) + i(vcc) + i(vina) + i(vinb)) - 15
+let error = 100 * (tail / 60 - 1)
 echo "sat_b_ua = $&saturated"
 echo "sat_tail_ua = $&tail"
+echo "sat_tail_error_pct = $&error"
 .endc
 .end

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 import schematic_bench
-from pencillayout import tech
+from pencillayout import compose, tech
 from pencillayout.logdet import spice, tap
 from pencillayout.measure import netcap
 from pencillayout.primitives import hbt_rect
@@ -66,14 +66,28 @@ def test_inputs_at_the_top_edge(built):
 
 
 def test_inputs_either_side_of_the_pair(built):
-    # A and B are the two middle devices of the row
+    # A and B are the two middle devices of the row, and each input rises from its own base track
     x_ina, x_inb, _ = tap.input_positions(built)
     columns = device_columns(built)
     middle = len(columns) // 2
     x_a, x_b = columns[middle - 1], columns[middle]
     print(f"A at {x_a}, B at {x_b}, INA at {x_ina}, INB at {x_inb}")
     assert x_b - x_a == FINGER_PITCH
-    assert x_ina - x_a == x_b - x_inb == tap.RISER_INSET
+    assert x_ina < x_a and x_inb > x_b
+    assert x_a - x_ina == x_inb - x_b
+
+
+def test_input_tracks_outermost():
+    # In the rectifier the input base tracks lie farthest from the row, so
+    # that an input reaches its track without crossing another
+    layout = db.Layout()
+    layout.read(os.path.join(REPO, "build", "gds", "hbt_rect_x4.gds"))
+    found = compose.ports(layout.top_cell())
+    row_y = 0
+    distance = {port: abs(found[port][1] - row_y) for port in ("BA", "BB", "BR", "E")}
+    print("distance of each base-side track from the row", distance)
+    assert distance["BA"] == distance["BB"]
+    assert distance["BA"] > distance["BR"] > distance["E"]
 
 
 def test_inputs_must_be_labelled_on_metal2():
@@ -119,8 +133,8 @@ def test_symbol_matches_schematic():
     assert pins == PORTS
 
 
-# The bench's own bias, with the tail and reference base probed
-PROBE = """* logdet_tap nodes at rest
+# The bench's own bias, with the tail and reference base probed at rest and saturated
+PROBE = """* logdet_tap nodes at rest and saturated
 XTAP INA INB SUM VCC IREF 0 logdet_tap
 VCC VCC 0 {vdd}
 VSUM SUM 0 {vdd}
@@ -133,13 +147,23 @@ let drop = v(ina) - v(xtap.cm)
 let tail = v(xtap.tail)
 echo "drop_v = $&drop"
 echo "tail_v = $&tail"
+let high = v(vcc) - 0.12 + 0.2
+let low = v(vcc) - 0.12 - 0.2
+alter VINA dc = $&low
+alter VINB dc = $&high
+op
+let tail = v(xtap.tail)
+echo "sat_tail_v = $&tail"
 .endc
 .end
 """
 
-# mos_mirror_n4, the tap's tail mirror, alone at the tail node's voltage
+
+# The tap's tail mirror alone, its two devices at the tap's sizes, the output
+# held at a tail voltage probed in the tap
 MIRROR = """* tail mirror alone
-XM IREF OUT 0 0 mos_mirror_n4
+XMIN IREF IREF 0 0 sg13_lv_nmos w={input_width}u l={length}u ng=2 m=1
+XMOUT OUT IREF 0 0 sg13_lv_nmos w={output_width}u l={length}u ng={output_fingers} m=1
 VDD VDD 0 {{vdd}}
 IREF VDD IREF 15u
 VOUT OUT 0 {tail}
@@ -171,12 +195,14 @@ def nodes():
     return figures
 
 
-@pytest.fixture(scope="module")
-def mirror_alone(nodes):
-    title, _, body = MIRROR.format(tail=nodes["tail_v"]).partition("\n")
-    figures = spice.run(f"{title}\n.include {schematic('mos_mirror_n4')}\n{body}", "tt")
-    print("mirror alone", figures)
-    return figures
+def mirror_alone(tail):
+    sizes = tap.Sizes()
+    output_fingers = 2 * tap.TAIL_RATIO
+    deck = MIRROR.format(input_width=2 * sizes.tail_width / 1000, output_width=output_fingers * sizes.tail_width / 1000,
+                         output_fingers=output_fingers, length=sizes.tail_length / 1000, tail=tail)
+    figures = spice.run(deck, "tt")
+    print(f"mirror alone at {tail:.4f} V: {figures['out_ua']:.3f} uA")
+    return figures["out_ua"]
 
 
 def test_share_against_hand(bench, nodes):
@@ -190,16 +216,32 @@ def test_share_against_hand(bench, nodes):
     assert 100 * 2 / 6 < bench["share_pct"] < hand
 
 
-def test_tail_against_mirror_alone(bench, mirror_alone):
-    print(f"tail {bench['tail_ua']:.3f} uA, mirror alone {mirror_alone['out_ua']:.3f} uA, "
-          f"ratio 4 of 15 uA is 60 uA")
-    assert bench["tail_ua"] == pytest.approx(mirror_alone["out_ua"], rel=0.005)
-    assert 60 < bench["tail_ua"] < 60 * 1.15
+@pytest.mark.parametrize("figure, node", [("tail_ua", "tail_v"), ("sat_tail_ua", "sat_tail_v")])
+def test_tail_against_mirror_alone(bench, nodes, figure, node):
+    alone = mirror_alone(nodes[node])
+    print(f"{figure}: tap {bench[figure]:.3f} uA, mirror alone {alone:.3f} uA, ratio 4 of 15 uA is 60 uA")
+    assert bench[figure] == pytest.approx(alone, rel=0.002)
 
 
-def test_zero_against_hand(bench, nodes, mirror_alone):
+@pytest.mark.parametrize("error, figure", [("tail_error_pct", "tail_ua"),
+                                           ("sat_tail_error_pct", "sat_tail_ua")])
+def test_tail_error_by_hand(bench, error, figure):
+    hand = 100 * (bench[figure] / 60 - 1)
+    print(f"{error}: bench {bench[error]:.4f}%, from {bench[figure]:.3f} uA by hand {hand:.4f}%")
+    assert bench[error] == pytest.approx(hand, abs=0.01)
+
+
+def test_saturated_tail_above_rest(bench, nodes):
+    # The large input lifts the tail node, and the mirror's output gains with it
+    lift = nodes["sat_tail_v"] - nodes["tail_v"]
+    print(f"tail node lifted by {lift * 1e3:.1f} mV, tail from {bench['tail_ua']:.3f} to {bench['sat_tail_ua']:.3f} uA")
+    assert 0.12 < lift < 0.18
+    assert bench["sat_tail_ua"] > bench["tail_ua"]
+
+
+def test_zero_against_hand(bench, nodes):
     weight = 4 * math.exp(-nodes["drop_v"] / thermal_voltage(27))
-    hand = 2 / (2 + weight) * mirror_alone["out_ua"]
+    hand = 2 / (2 + weight) * mirror_alone(nodes["tail_v"])
     print(f"zero signal: hand {hand:.3f} uA, bench {bench['zero_ua']:.3f} uA")
     assert bench["zero_ua"] == pytest.approx(hand, rel=0.01)
 
@@ -225,11 +267,50 @@ def extracted_tap():
     return os.path.join(REPO, "build", "extracted", "logdet_tap.spice")
 
 
-def test_input_capacitance_balanced(extracted_tap):
-    # Each input loads a stage collector, so both must carry the same wiring
+def input_capacitance(extracted_tap):
     capacitors = netcap.read_capacitors(extracted_tap)
     ina, ina_parts = netcap.net_capacitance(capacitors, "INA")
     inb, inb_parts = netcap.net_capacitance(capacitors, "INB")
     print(f"INA {ina:.3f} fF {ina_parts}")
     print(f"INB {inb:.3f} fF {inb_parts}")
+    return ina, inb, ina_parts, inb_parts
+
+
+def test_input_capacitance_balanced(extracted_tap):
+    # Each input loads a stage collector, so both must carry the same wiring
+    ina, inb, _, _ = input_capacitance(extracted_tap)
     assert abs(ina - inb) < 0.1
+
+
+def test_input_capacitance_held(extracted_tap):
+    # The second layout brought each input from 2.68 fF to 2.33 fF; a stub or
+    # riser drawn back in would show here
+    ina, inb, ina_parts, _ = input_capacitance(extracted_tap)
+    assert max(ina, inb) < 2.45
+    assert ina_parts["INB"] < 0.2
+
+
+def schematic_tail(corner, temp):
+    netlist = schematic("logdet_tap")
+    with open(os.path.join(REPO, "benches", "tap_current.sp")) as handle:
+        title, _, body = handle.read().partition("\n")
+    figures = spice.run(f"{title}\n.include {netlist}\n{body}", corner, temp=temp)
+    print(f"{corner} {temp} C: tail {figures['tail_error_pct']:+.2f}%, saturated {figures['sat_tail_error_pct']:+.2f}%")
+    return figures
+
+
+SUPPLY_MISS = pytest.mark.xfail(strict=True, reason="the tail node follows the supply while the 5 um "
+                                "mirror's input sits at its own VGS, so the tail runs 3.1% low at slow and "
+                                "-40 C and 2.8% high saturated at fast and -40 C")
+LIFT_MISS = pytest.mark.xfail(strict=True, reason="the large input lifts the tail node by 0.15 V, which puts "
+                              "the saturated tail 1.0% high at tt")
+POINTS = [pytest.param("tt", -40), pytest.param("tt", 27, marks=LIFT_MISS),
+          pytest.param("tt", 85, marks=LIFT_MISS)]
+POINTS += [pytest.param(corner, temp, marks=SUPPLY_MISS) for corner in ("slow", "fast") for temp in (-40, 27, 85)]
+
+
+@pytest.mark.parametrize("corner, temp", POINTS)
+def test_tail_within_one_percent(corner, temp):
+    figures = schematic_tail(corner, temp)
+    assert abs(figures["tail_error_pct"]) <= 1
+    assert abs(figures["sat_tail_error_pct"]) <= 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Rectifier tap: input devices QA and QB (collectors on SUM) and a reference device QR of four units (collector on VCC) on one tail, the reference base held at the inputs' common mode by two 50 kohm rppd resistors (eight 0.5 x 11.89 um strips in series each), and an sg13_lv_nmos tail mirror of ratio 4 (two 4 um by 2 um fingers in, eight out) fed at IREF. Dummy devices, strips and gates have every terminal on GND.} -300 -340 0 0 0.3 0.3 {}
+T {Rectifier tap: input devices QA and QB (collectors on SUM) and a reference device QR of four units (collector on VCC) on one tail, the reference base held at the inputs' common mode by two 50 kohm rppd resistors (eight 0.5 x 11.89 um strips in series each, drawn as two arrays of eight strips with a dummy at each end), and an sg13_lv_nmos tail mirror of ratio 4 (two 1 um by 5 um fingers in, eight out) fed at IREF. Dummy devices, strips and gates have every terminal on GND.} -300 -340 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=SUM}
 N -40 0 -20 0 {lab=INA}
 N 20 0 60 0 {lab=GND}
@@ -89,14 +89,14 @@ C {lab_pin.sym} 0 830 0 0 {name=lra7b lab=CM}
 C {sg13g2_pr/rppd.sym} 160 800 0 0 {name=RB7 w=0.5e-6 l=11.89e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 770 0 0 {name=lrb7t lab=NB6}
 C {lab_pin.sym} 160 830 0 0 {name=lrb7b lab=CM}
-C {sg13g2_pr/rppd.sym} 320 240 0 0 {name=RD[1:0] w=0.5e-6 l=11.89e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 240 0 0 {name=RD[3:0] w=0.5e-6 l=11.89e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 210 0 0 {name=lrdt lab=GND}
 C {lab_pin.sym} 320 270 0 0 {name=lrdb lab=GND}
 N 20 940 20 970 {lab=IREF}
 N -40 1000 -20 1000 {lab=IREF}
 N 20 1000 60 1000 {lab=GND}
 N 20 1030 20 1070 {lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MIN l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MIN l=5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 940 0 0 {name=lmi1 lab=IREF}
 C {lab_pin.sym} -40 1000 0 0 {name=lmi2 lab=IREF}
 C {lab_pin.sym} 60 1000 0 1 {name=lmi3 lab=GND}
@@ -105,7 +105,7 @@ N 180 940 180 970 {lab=TAIL}
 N 120 1000 140 1000 {lab=IREF}
 N 180 1000 220 1000 {lab=GND}
 N 180 1030 180 1070 {lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MOUT l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MOUT l=5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 940 0 0 {name=lmo1 lab=TAIL}
 C {lab_pin.sym} 120 1000 0 0 {name=lmo2 lab=IREF}
 C {lab_pin.sym} 220 1000 0 1 {name=lmo3 lab=GND}
@@ -114,7 +114,7 @@ N 340 940 340 970 {lab=GND}
 N 280 1000 300 1000 {lab=GND}
 N 340 1000 380 1000 {lab=GND}
 N 340 1030 340 1070 {lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MD[1:0] l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MD[1:0] l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 940 0 0 {name=lmd1 lab=GND}
 C {lab_pin.sym} 280 1000 0 0 {name=lmd2 lab=GND}
 C {lab_pin.sym} 380 1000 0 1 {name=lmd3 lab=GND}

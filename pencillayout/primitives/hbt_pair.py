@@ -118,11 +118,12 @@ class _Router:
     neighbours in its own half.
     """
 
-    def __init__(self, cell, rows, centre_x, mirrored):
+    def __init__(self, cell, rows, centre_x, mirrored, pairs_outside=False):
         self.cell = cell
         self.rows = rows
         self.centre_x = centre_x
         self.mirrored = mirrored
+        self.pairs_outside = pairs_outside
         self.slots = {}
         self.drops = []
 
@@ -172,8 +173,13 @@ class _Router:
                 nets.append(net)
         for channel, nets in by_channel.items():
             # single nets first, then each A and B pair in two adjacent slots
-            order = sorted(net for net in nets if self._partner(net, nets) is None)
-            order += sorted(net for net in nets if self._partner(net, nets) is not None)
+            singles = sorted(net for net in nets if self._partner(net, nets) is None)
+            pairs = sorted(net for net in nets if self._partner(net, nets) is not None)
+            order = singles + pairs
+            # put the pairs on the outer edge of the last channel, where a wire from outside reaches them
+            # without crossing another track
+            if self.pairs_outside and channel == self.rows:
+                order = pairs + singles
             bottom, top = self.channel_span(channel)
             used = len(order) * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH)
             if channel == 0:
@@ -282,10 +288,10 @@ class _Router:
             draw.label(self.cell, "Metal2", net, x, low + TRACK_WIDTH // 2)
 
 
-def _draw_pair(layout, name, rows, nets, mirrored):
+def _draw_pair(layout, name, rows, nets, mirrored, pairs_outside=False):
     cell = layout.create_cell(name)
     device = leaves.npn13g2(layout)
-    router = _Router(cell, len(rows), (len(rows[0]) - 1) * FINGER_PITCH / 2, mirrored)
+    router = _Router(cell, len(rows), (len(rows[0]) - 1) * FINGER_PITCH / 2, mirrored, pairs_outside)
     dummies = []
 
     # place the devices, upright and mirrored rows in turn

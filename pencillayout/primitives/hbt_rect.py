@@ -41,8 +41,10 @@ def hbt_rect(layout, name, units):
     """Input devices A and B and a reference device R of `units` units on one emitter.
 
     Every device is an npn13G2 of one emitter. A and B have their collectors
-    joined. Ports: C (collectors of A and B), BA, BB, CR, BR, E and SUB (the
-    ring, also every terminal of the dummies).
+    joined, and their base tracks lie outermost, so that a wire from outside
+    reaches them without crossing another track. Ports: C (collectors of A
+    and B), BA, BB, CR, BR, E and SUB (the ring, also every terminal of the
+    dummies).
     """
     rows = arrangement(units)
-    return _draw_pair(layout, name, rows, NETS, mirrored=True)
+    return _draw_pair(layout, name, rows, NETS, mirrored=True, pairs_outside=True)
