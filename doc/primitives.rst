@@ -255,16 +255,21 @@ With every base at one level, A and B carry 2 / (2 + n) of the tail: 50%,
 one input is a few VT above the others, so a tap passes a standing current of
 2 / (2 + n) of its tail that the detector must subtract. Base current of R
 through a common-mode network lowers R's base and raises the share, to 33.7
-to 35.7% in ``logdet_tap``.
+to 35.6% in ``logdet_tap``.
 
-Each base carries 0.59 fF of wiring in every size, 0.24 fF of it to E,
-because the emitter drop of each input device passes over its base track. The
-collector C carries 1.59 fF. These figures are Magic's, summed from the
-extracted netlists with
-``python3 -m pencillayout.measure.netcap build/extracted/CELL.spice BA BB C``.
-``signoff extract`` takes about 1 s for each of the three cells. In the run
-named below the three cells have areas of 493.78, 645.23 and 948.14 um2 and
-11.07, 16.84 and 28.40 fF of wiring in all.
+The base tracks of A and B lie outermost on their side of the row, so that a
+wire from outside the cell reaches them without crossing another track. Each
+base carries 0.82 fF of wiring in every size, 0.22 fF of it to E, most of it
+where the device's own emitter pad lies over its base strip, and 0.07 fF to
+BR, whose track the base drop crosses. With the input tracks innermost, as
+drawn before commit 7688372, a base carried 0.59 fF in the cell, but an input
+had to reach its track on a riser over the BR and E tracks, and the detector
+tap came out 0.13 fF higher on each input that way. The collector C carries
+1.59 fF. These figures are Magic's, summed from the extracted netlists with
+``python3 -m pencillayout.measure.netcap build/extracted/CELL.spice BA BB C``
+on commit 7688372. ``signoff extract`` takes about 1 s for each of the three
+cells. The three cells have areas of 493.78, 645.23 and 948.14 um2 and 10.37,
+15.46 and 25.62 fF of wiring in all.
 
 The ``rect_share`` bench holds every base 0.12 V below the supply, both
 collectors on the supply and a 60 uA tail on ``hbt_rect_x4``, and prints the
@@ -304,6 +309,9 @@ mean less and plus 3 sigma.
      - 26.87 to 39.43%
 
 The 200 samples give a sigma of 2.09 points, somewhat above the hand figure.
+A run of ``signoff sim signoff/primitives.toml rect_share --corner tt,slow,fast``
+on commit 7688372, after the base tracks moved, gives the same three nominal
+figures and a sigma of 2.09 to 2.10 points over 20 samples.
 ``tests/test_hbt_rect.py`` compares the share on the schematic with alpha x 2
 / 6, where alpha is the part of the tail that reaches both collectors. At tt
 the schematic gives 33.289%, and alpha is 0.99868, so the hand figure is
