@@ -1,10 +1,16 @@
 """MOS mirror generator and its bounds."""
 
 import itertools
+import os
 
+import klayout.db as db
 import pytest
 
+from cases import shape_digest
 from pencillayout.primitives import mos_mirror
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(REPO, "tests", "cases")
 
 
 @pytest.mark.parametrize("name", ["polarity_n", "polarity_p", "ratio_1", "ratio_8", "units_1",
@@ -95,3 +101,72 @@ def test_row_nets():
     assert nets[:2] == ["S", "S"] and nets[-2:] == ["S", "S"]
     assert nets[2::2][:5] == ["OUT", "OUT", "IN", "OUT", "OUT"]
     assert all(net == "S" for net in nets[1::2])
+
+
+@pytest.mark.parametrize("name, ports", [("mirror_split_n", "ports G IN OUT S SUB"),
+                                         ("mirror_split_p", "ports G IN OUT S")])
+def test_split_gate_has_its_own_port(verdicts, name, ports):
+    print("split gate", name, verdicts[name])
+    verdict, message = verdicts[name]
+    assert verdict == "ACCEPT"
+    assert message.endswith(ports)
+
+
+def test_diode_true_is_the_default(verdicts):
+    print("diode=True", verdicts["mirror_diode_n"], "default", verdicts["mirror_default_n8"])
+    assert verdicts["mirror_diode_n"] == verdicts["mirror_default_n8"]
+    assert verdicts["mirror_diode_n"][1].endswith("ports IN OUT S SUB")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("mirror_diode_one", "diode must be True or False, got 1"),
+    ("mirror_diode_text", "diode must be True or False, got 'False'"),
+    ("mirror_split_width_999", "width must be 1000 to 10000")])
+def test_split_gate_refusals(verdicts, name, message):
+    print("refused", name, verdicts[name])
+    verdict, text = verdicts[name]
+    assert verdict == "REJECT"
+    assert message in text
+
+
+def committed_digests():
+    found = {}
+    with open(os.path.join(CASES, "mos_mirror_shapes.txt")) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            name, count, value = line.split()
+            found[name] = (int(count), value)
+    return found
+
+
+@pytest.mark.parametrize("name", ["mos_mirror_n1", "mos_mirror_n4", "mos_mirror_p1", "mos_mirror_p4"])
+def test_default_cells_unchanged(name):
+    # every shape of the cells drawn before the split-gate option
+    built = shape_digest.digest(os.path.join(REPO, "build", "gds", name + ".gds"))
+    print(f"{name}: built {built}, committed {committed_digests()[name]}")
+    assert built == committed_digests()[name]
+
+
+def test_digest_sees_one_shape_moved(tmp_path):
+    source = os.path.join(REPO, "build", "gds", "mos_mirror_n4.gds")
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.top_cells()[0]
+    metal2 = layout.layer(10, 0)
+    shape = next(iter(top.shapes(metal2).each()))
+    shape.box = shape.box.moved(5, 0)
+    target = str(tmp_path / "moved.gds")
+    layout.write(target)
+    print("one Metal2 box moved by 5 nm")
+    assert shape_digest.digest(target) != shape_digest.digest(source)
+
+
+def test_digest_refuses_bad_files(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    print("garbled and missing files must raise")
+    with pytest.raises(RuntimeError):
+        shape_digest.digest(str(garbled))
+    with pytest.raises(FileNotFoundError):
+        shape_digest.digest(str(tmp_path / "missing.gds"))

@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                                 "klayout", "tech", "sg13g2.lyp")
 CELLS = ["guard_ring_s", "hbt_array_eb_x4", "hbt_array_bb_x4", "hbt_pair_cc_x4", "hbt_pair_cc_r8",
-         "hbt_pair_cn_x1", "res_array_x8", "cap_bank_x8", "mos_mirror_n4", "mos_mirror_p4"]
+         "hbt_pair_cn_x1", "res_array_x8", "cap_bank_x8", "cap_pair_100f", "mos_mirror_n4", "mos_mirror_n8s", "mos_mirror_p4"]
 WIDTH = 900
 HEIGHT = 420
 

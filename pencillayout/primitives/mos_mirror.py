@@ -102,7 +102,7 @@ def row_nets(order):
     return nets + ["S"]
 
 
-def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None):
+def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None, diode=True):
     """A diode-connected input device and a ratioed output device in one row.
 
     Both devices are built of two-finger units of `width` and `length` (nm per
@@ -112,7 +112,13 @@ def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=Non
     gate and outer row sit on the source. Ports: IN (input
     drain and every gate), OUT, S (sources; for the pmos also the NWell) and,
     for the nmos, SUB (the substrate ring).
+
+    With `diode` False the input drain is IN alone, and every active gate is
+    on a port G, a third track above OUT, so that a circuit outside can hold
+    the input drain at the output's voltage.
     """
+    if not isinstance(diode, bool):
+        raise ValueError(f"diode must be True or False, got {diode!r}")
     check_choice("polarity", polarity, POLARITIES)
     check_range("ratio", ratio, RATIOS)
     units = default_units(ratio) if units is None else units
@@ -145,13 +151,26 @@ def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=Non
         track = track_in if net == "IN" else track_out
         draw.box(cell, tech.METAL1, x - STRIP_HALF, width, x + STRIP_HALF, track)
         draw.via_stack(cell, x - PAD_HALF, track, x + PAD_HALF, track + TRACK_HEIGHT)
-        if net == "IN":
+        if net == "IN" and diode:
             draw.box(cell, tech.CONT, x - STRIP_HALF, width + BAR_CUT[0],
                      x + STRIP_HALF, width + BAR_CUT[1])
 
-    # draw the drain tracks over the whole row
+    # take the gate bar up to its own track over both gates of every input unit
+    tracks = [track_in, track_out]
+    if not diode:
+        track_gate = track_out + TRACK_HEIGHT + TRACK_SPACE
+        tracks.append(track_gate)
+        inputs = [index for index, net in enumerate(nets) if net == "IN"]
+        for gate in sorted({gate for index in inputs for gate in (index - 1, index)}):
+            x = gate_x[gate] + length // 2
+            draw.box(cell, tech.CONT, x - STRIP_HALF, width + BAR_CUT[0],
+                     x + STRIP_HALF, width + BAR_CUT[1])
+            draw.box(cell, tech.METAL1, x - STRIP_HALF, width + BAR_BOTTOM, x + STRIP_HALF, track_gate)
+            draw.via_stack(cell, x - PAD_HALF, track_gate, x + PAD_HALF, track_gate + TRACK_HEIGHT)
+
+    # draw the tracks over the whole row
     left, right = row_x[1] - PAD_HALF, row_x[-2] + PAD_HALF
-    for track in (track_in, track_out):
+    for track in tracks:
         draw.box(cell, tech.METAL2, left, track, right, track + TRACK_HEIGHT)
 
     # join the sources below the Activ
@@ -188,5 +207,7 @@ def mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=Non
     centre = (row_x[0] + row_x[-1]) // 2
     draw.label(cell, "Metal2", "IN", centre, track_in + TRACK_HEIGHT // 2)
     draw.label(cell, "Metal2", "OUT", centre, track_out + TRACK_HEIGHT // 2)
+    if not diode:
+        draw.label(cell, "Metal2", "G", centre, track_gate + TRACK_HEIGHT // 2)
     draw.label(cell, "Metal1", "S", centre, (source[1] + source[3]) // 2)
     return cell

@@ -13,6 +13,7 @@ from pencillayout.primitives.hbt_array import hbt_array_bb, hbt_array_eb
 from pencillayout.primitives.hbt_pair import hbt_pair_cc, hbt_pair_cn
 from pencillayout.primitives.res_array import res_array
 from pencillayout.primitives.cap_bank import cap_bank
+from pencillayout.primitives.cap_pair import cap_pair
 from pencillayout.primitives.mos_mirror import mos_mirror
 
 CASES = [
@@ -106,6 +107,25 @@ CASES = [
     ("mirror_n_at_2000", lambda layout: mos_mirror(layout, "a", "n", 4, length=2000)),
     ("mirror_p_at_1000", lambda layout: mos_mirror(layout, "a", "p", 4, length=1000)),
     ("mirror_p_at_2000", lambda layout: mos_mirror(layout, "a", "p", 4, length=2000)),
+    ("mirror_split_n", lambda layout: mos_mirror(layout, "a", "n", 8, diode=False)),
+    ("mirror_split_p", lambda layout: mos_mirror(layout, "a", "p", 1, diode=False)),
+    ("mirror_diode_n", lambda layout: mos_mirror(layout, "a", "n", 8, diode=True)),
+    ("mirror_default_n8", lambda layout: mos_mirror(layout, "a", "n", 8)),
+    ("mirror_diode_one", lambda layout: mos_mirror(layout, "a", "n", 8, diode=1)),
+    ("mirror_diode_text", lambda layout: mos_mirror(layout, "a", "n", 8, diode="False")),
+    ("mirror_split_width_999", lambda layout: mos_mirror(layout, "a", "n", 8, width=999, diode=False)),
+    ("pair_width_2390", lambda layout: cap_pair(layout, "a", 2390, 10000)),
+    ("pair_width_2400", lambda layout: cap_pair(layout, "a", 2400, 10000)),
+    ("pair_width_2405", lambda layout: cap_pair(layout, "a", 2405, 10000)),
+    ("pair_width_30000", lambda layout: cap_pair(layout, "a", 30000, 10000)),
+    ("pair_width_30010", lambda layout: cap_pair(layout, "a", 30010, 10000)),
+    ("pair_length_2390", lambda layout: cap_pair(layout, "a", 10000, 2390)),
+    ("pair_length_2400", lambda layout: cap_pair(layout, "a", 10000, 2400)),
+    ("pair_length_10005", lambda layout: cap_pair(layout, "a", 10000, 10005)),
+    ("pair_length_30000", lambda layout: cap_pair(layout, "a", 10000, 30000)),
+    ("pair_length_30010", lambda layout: cap_pair(layout, "a", 10000, 30010)),
+    ("pair_width_float", lambda layout: cap_pair(layout, "a", 8110.0, 8110)),
+    ("pair_length_text", lambda layout: cap_pair(layout, "a", 8110, "8110")),
 ]
 
 def labels(cell):

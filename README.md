@@ -47,7 +47,9 @@ The layout scripts run as `klayout -zz -r layout/CELL.py` with `KLAYOUT_PATH` at
 | `hbt_pair_cn_x1`, `_x2`, `_x4` | neutralised npn13G2 pair with junction capacitors from each collector to the opposite base | CA, BA, CB, BB, E, SUB |
 | `res_array_x4`, `_x8`, `_x16` | two interdigitated rppd resistors with dummy strips | A1, A2, B1, B2, SUB |
 | `cap_bank_x2`, `_x4`, `_x8` | two common-centroid cap_cmim capacitors inside a ring of dummy units | TA, TB, BOT, SUB |
+| `cap_pair_100f`, `_200f`, `_300f` | two separate cap_cmim capacitors of about 100, 200 and 300 fF, each plate brought down to Metal2 | TA, BA, TB, BB, SUB |
 | `mos_mirror_n1`, `_n4`, `_p1`, `_p4` | sg13_lv_nmos and sg13_lv_pmos mirrors of ratio 1 and 4 | IN, OUT, S, SUB (nmos) |
+| `mos_mirror_n1s`, `_n8s` | sg13_lv_nmos mirrors of ratio 1 and 8 with the gates on G and the input drain on IN alone | IN, G, OUT, S, SUB |
 
 Every cell has a tap ring around it: an ntap ring in the NWell of the pmos mirrors, and a ptap guard ring on all the others. `doc/primitives.rst` is the user guide: how you call each generator, its parameters and their ranges, a picture of each primitive, and the area, wiring capacitance and characterisation figures of every cell from a named sign-off run. `make images` redraws the pictures in `doc/images/` from the built GDS.
 
@@ -62,7 +64,9 @@ Each bench is an ngspice deck in `benches/` that `signoff` runs on the extracted
 | `cn_cap.sp` | `hbt_pair_cn_x1` | neutralising capacitance of each side at zero bias, their difference, and all the capacitance on one collector, from the 1 GHz component of a transient |
 | `res_ratio_x4.sp`, `_x8`, `_x16` | `res_array_*` | ratio error of A to B, and the resistance of A |
 | `cap_ratio.sp` | `cap_bank_*` | capacitance of A and B, their ratio error, and the coupling between the top plates |
-| `mirror_n.sp`, `mirror_p.sp` | `mos_mirror_*` | current error with the output near either rail and at the input's voltage |
+| `cap_pair.sp` | `cap_pair_*` | capacitance of A and B at 1 GHz, their difference, each plate to SUB, and A to B |
+| `mirror_n.sp`, `mirror_p.sp` | `mos_mirror_n1`, `_n4`, `_p1`, `_p4` | current error with the output near either rail and at the input's voltage |
+| `mirror_split.sp` | `mos_mirror_n1s`, `_n8s` | current error with both drains held at 0.25 V and at 0.6 V, and the input current that the gate loop settles at |
 
 The `ballast_share` row is the specification's, in the locked `signoff/primitives.limits.toml`. Every other row is the project's own, with its reason beside it in `signoff/primitives.toml`.
 
