@@ -1,0 +1,250 @@
+"""Detector limiting stage"""
+
+from dataclasses import dataclass
+
+from pencillayout import compose, draw, tech
+from pencillayout.compose import Placed, via, wire
+from pencillayout.primitives import guard_ring
+from pencillayout.primitives.cap_pair import cap_pair
+from pencillayout.primitives.hbt_pair_nx import hbt_pair_nx
+from pencillayout.primitives.mos_mirror import mos_mirror
+from pencillayout.primitives.res_array import res_array
+
+# Space between the rings of neighbouring primitives
+GAP = 600
+WIRE = 300
+# Signal wires keep this far from wires of other nets
+CLEAR = 600
+# Height between the pair's ring and the loads' ring, for the collector wiring
+ROUTE_ROOM = 2400
+# Height between the capacitors' ring and the pair's ring, for the bias wiring
+BASE_ROOM = 2000
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Drawn sizes of the stage, in nm."""
+
+    unit_emitters: int = 3
+    cap_side: int = 11490
+    bias_width: int = 500
+    bias_length: int = 5900
+    load_width: int = 1000
+    load_length: int = 1870
+    degeneration_width: int = 1000
+    degeneration_length: int = 2200
+    tail_ratio: int = 8
+    tail_width: int = 8000
+    tail_length: int = 2000
+
+
+def logdet_stage(layout, name, sizes=Sizes()):
+    """One limiting stage of the detector, built of primitives.
+
+    Ports: INA and INB (the coupling capacitors' inputs, at the bottom
+    edge), OUTA and OUTB (the collectors, at the top edge, straight above
+    INA and INB so that stages stack), VB (base bias), IREF (tail reference
+    current in), VCC and GND.
+    """
+    cell = layout.create_cell(name)
+
+    # build the primitives
+    pair = hbt_pair_nx(layout, f"{name}_pair", sizes.unit_emitters, replica=True)
+    caps = cap_pair(layout, f"{name}_caps", sizes.cap_side, sizes.cap_side)
+    bias = res_array(layout, f"{name}_bias", 4, sizes.bias_width, sizes.bias_length)
+    loads = res_array(layout, f"{name}_loads", 2, sizes.load_width, sizes.load_length)
+    degeneration = res_array(layout, f"{name}_degen", 2, sizes.degeneration_width,
+                             sizes.degeneration_length)
+    tail = mos_mirror(layout, f"{name}_tail", "n", sizes.tail_ratio, units=1,
+                      width=sizes.tail_width, length=sizes.tail_length, diode=False)
+
+    # coupling capacitors at the bottom, centred on x = 0
+    placed_caps = compose.place(cell, caps, centre_x=0, bottom=0)
+    caps_box = placed_caps.bbox()
+
+    # the pair straight above, centred between A and B
+    pair_ports = compose.ports(pair)
+    offset = (pair_ports["BA"][0] + pair_ports["BB"][0]) // 2 - pair.bbox().center().x
+    placed_pair = compose.place(cell, pair, centre_x=-offset, bottom=caps_box.top + BASE_ROOM)
+    pair_box = placed_pair.bbox()
+
+    # a bias array either side of the capacitors, ports up, the right one mirrored
+    placed_bias_a = compose.place(cell, bias, rotation=180, right=caps_box.left - GAP, top=caps_box.top)
+    placed_bias_b = compose.place(cell, bias, mirror=True, left=caps_box.right + GAP, top=caps_box.top)
+
+    # loads above the pair, A over collector A
+    load_ports = compose.ports(loads)
+    offset = (load_ports["A1"][0] + load_ports["B1"][0]) // 2 - loads.bbox().center().x
+    placed_loads = compose.place(cell, loads, centre_x=-offset, bottom=pair_box.top + ROUTE_ROOM)
+
+    # the replica's emitter resistor left of the pair, its A strip level with the replica's emitter
+    emitter_y = placed_pair.port("ER")[1]
+    _, from_bottom = compose.port_from_corner(degeneration, "A1", rotation=90)
+    placed_degen = compose.place(cell, degeneration, rotation=90, right=pair_box.left - GAP,
+                                 bottom=emitter_y - from_bottom)
+
+    # tail mirror on the left, standing on end with its tracks facing the pair
+    left = min(placed_bias_a.bbox().left, placed_degen.bbox().left) - GAP
+    placed_tail = compose.place(cell, tail, rotation=270, right=left, bottom=0)
+
+    placed = {"pair": placed_pair, "caps": placed_caps, "bias_a": placed_bias_a, "bias_b": placed_bias_b,
+              "loads": placed_loads, "tail": placed_tail, "degen": placed_degen}
+    _route(cell, placed)
+    return cell
+
+
+def _route(cell, placed):
+    pair, caps, loads = placed["pair"], placed["caps"], placed["loads"]
+    bias_a, bias_b, tail, degen = placed["bias_a"], placed["bias_b"], placed["tail"], placed["degen"]
+    pair_box, caps_box = pair.bbox(), caps.bbox()
+
+    # coupling capacitors' top plates straight up to the junction units' base strips
+    for plate, base in (("TA", "BA"), ("TB", "BB")):
+        x, y, _ = caps.port(plate)
+        base_y = pair.port(base)[1]
+        wire(cell, "Metal2", [(x, y), (x, base_y)], flush=True)
+        _strip_via(cell, x, base_y, PAD_ON_STRIP)
+
+    # each bias array is one resistor of four strips in series, VB at B1 and the base at A1, A1
+    # nearest the centre; the base end goes straight up and across to the unit's base strip
+    unit_reach = {"BA": pair.bbox().left, "BB": pair.bbox().right}
+    for array, base in ((bias_a, "BA"), (bias_b, "BB")):
+        a2, b2 = array.port("A2"), array.port("B2")
+        wire(cell, "Metal2", [(a2[0], a2[1]), (b2[0], b2[1])])
+        via(cell, a2[0], a2[1], "Metal1", "Metal2")
+        via(cell, b2[0], b2[1], "Metal1", "Metal2")
+        a1 = array.port("A1")
+        base_y = pair.port(base)[1]
+        end_x = caps.port("TA" if base == "BA" else "TB")[0]
+        end_x = end_x - UNIT_STRIP_REACH if base == "BA" else end_x + UNIT_STRIP_REACH
+        turn_y = caps_box.top + GAP
+        via(cell, a1[0], a1[1], "Metal1", "Metal2")
+        wire(cell, "Metal2", [(a1[0], a1[1]), (a1[0], turn_y), (end_x, turn_y), (end_x, base_y)], flush=True)
+        _strip_via(cell, end_x, base_y, PAD_ON_STRIP)
+
+    # ports at the bottom: the capacitors' other plates
+    for plate, port in (("BA", "INA"), ("BB", "INB")):
+        x, y, _ = caps.port(plate)
+        draw.label(cell, "Metal2", port, x, y)
+
+    # collectors: up from the pair's tracks to the loads, and out to the top edge
+    ca, cb = pair.port("CA"), pair.port("CB")
+    load_a, load_b = loads.port("A1"), loads.port("B1")
+    top = loads.bbox().top + GAP
+    out_x = {"A": caps.port("BA")[0], "B": caps.port("BB")[0]}
+    junction_y = pair_box.top + 1000
+    for side, track_y, exit_x, load in (("A", ca[1], -2000, load_a), ("B", cb[1], 2000, load_b)):
+        via(cell, exit_x, track_y, "Metal2", "Metal3")
+        wire(cell, "Metal3", [(exit_x, track_y), (exit_x, junction_y), (load[0], junction_y),
+                              (load[0], load[1])])
+        via(cell, load[0], load[1], "Metal1", "Metal3")
+        wire(cell, "Metal3", [(exit_x, junction_y), (out_x[side], junction_y), (out_x[side], top)])
+        draw.label(cell, "Metal3", f"OUT{side}", out_x[side], top - WIRE // 2)
+
+    # tail: common emitter across to the output device on Metal4, over the base wiring
+    e = pair.port("E")
+    tail_x = {port: tail.port(port)[0] for port in ("IN", "OUT", "G")}
+    via(cell, e[0], e[1], "Metal2", "Metal4")
+    wire(cell, "Metal4", [(e[0], e[1]), (tail_x["OUT"], e[1])])
+    via(cell, tail_x["OUT"], e[1], "Metal2", "Metal4")
+
+    # replica: collector to the gates (the reference input), emitter through its resistor to the input device
+    cr, er, br = pair.port("CR"), pair.port("ER"), pair.port("BR")
+    _strip_via(cell, cr[0], cr[1], PAD_ON_STRIP)
+    wire(cell, "Metal2", [(cr[0], cr[1]), (tail_x["G"], cr[1])], width=PAD_ON_STRIP[1])
+    draw.label(cell, "Metal2", "IREF", (cr[0] + tail_x["G"]) // 2, cr[1])
+    a1, a2 = degen.port("A1"), degen.port("A2")
+    wire(cell, "Metal2", [(er[0], er[1]), (a1[0], a1[1])])
+    via(cell, a1[0], a1[1], "Metal1", "Metal2")
+    via(cell, a2[0], a2[1], "Metal1", "Metal3")
+    wire(cell, "Metal3", [(a2[0], a2[1]), (tail_x["IN"], a2[1])])
+    via(cell, tail_x["IN"], a2[1], "Metal2", "Metal3")
+
+    # base bias: one Metal4 line under the pair to both bias arrays and the replica's base
+    vb_y = caps_box.top + BASE_ROOM // 2 + WIRE
+    ends = [bias_a.port("B1"), bias_b.port("B1")]
+    wire(cell, "Metal4", [(ends[0][0], vb_y), (ends[1][0], vb_y)])
+    for x, y, _ in ends:
+        wire(cell, "Metal2", [(x, y), (x, vb_y)])
+        via(cell, x, y, "Metal1", "Metal2")
+        via(cell, x, vb_y, "Metal2", "Metal4")
+    _strip_via(cell, br[0], br[1], PAD_ON_STRIP)
+    wire(cell, "Metal2", [(br[0], br[1]), (br[0], vb_y)], flush=True)
+    via(cell, br[0], vb_y, "Metal2", "Metal4")
+    draw.label(cell, "Metal4", "VB", ends[0][0], vb_y)
+
+    # ground: the rings of neighbouring primitives strapped together, and the tail's sources
+    _ground(cell, placed)
+
+    # supply over the loads, on Metal2 across their ring
+    vcc_y = top - WIRE // 2
+    for port in ("A2", "B2"):
+        x, y, _ = loads.port(port)
+        via(cell, x, y, "Metal1", "Metal2")
+        wire(cell, "Metal2", [(x, y), (x, vcc_y)])
+    a2, b2 = loads.port("A2"), loads.port("B2")
+    wire(cell, "Metal2", [(a2[0], vcc_y), (b2[0], vcc_y)])
+    draw.label(cell, "Metal2", "VCC", a2[0], vcc_y)
+
+
+# The bias reaches each junction unit's base strip this far outside the
+# coupling capacitor's plate lead, which lands on the same strip
+UNIT_STRIP_REACH = 2400
+
+# A via onto a device's 240 nm strip, as tall as the strip, so that it keeps
+# the metal space to the emitter pad next to it
+PAD_ON_STRIP = (400, 240)
+
+
+def _strip_via(cell, x, y, size):
+    """Via1 onto a Metal1 strip, with pads of `size` (width, height) on both metals."""
+    width, height = size
+    for spec in (tech.METAL1, tech.METAL2):
+        draw.box(cell, spec, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+    cut = tech.VIA_SIZE // 2
+    draw.box(cell, tech.VIA1, x - cut, y - cut, x + cut, y + cut)
+
+
+# Magic's extraction of a stage did not finish (over 10 minutes) while a
+# Metal1 edge ended inside a ring's band, across its contacts, so every
+# strap covers the whole band of each ring it meets.
+RING_BAND = guard_ring.RING_WIDTH
+
+
+def _strap(cell, first, second, along):
+    """Metal1 strap across the gap between two ring boxes, at `along` on the other axis."""
+    half = WIRE // 2
+    if first.right < second.left or second.right < first.left:
+        left, right = sorted((first, second), key=lambda box: box.left)
+        draw.box(cell, tech.METAL1, left.right - RING_BAND, along - half, right.left + RING_BAND, along + half)
+    else:
+        low, high = sorted((first, second), key=lambda box: box.bottom)
+        draw.box(cell, tech.METAL1, along - half, low.top - RING_BAND, along + half, high.bottom + RING_BAND)
+
+
+def _ground(cell, placed):
+    boxes = {name: item.bbox() for name, item in placed.items()}
+    caps, pair = boxes["caps"], boxes["pair"]
+    _strap(cell, boxes["bias_a"], caps, caps.top - 2 * GAP)
+    _strap(cell, boxes["bias_b"], caps, caps.top - 2 * GAP)
+    _strap(cell, caps, pair, caps.left + 2 * GAP)
+    _strap(cell, caps, pair, caps.right - 2 * GAP)
+    _strap(cell, pair, boxes["loads"], boxes["loads"].left + GAP)
+    _strap(cell, boxes["degen"], pair, pair.top - 2 * GAP)
+    _strap(cell, boxes["tail"], boxes["degen"], boxes["degen"].top - GAP)
+    _strap(cell, boxes["tail"], boxes["bias_a"], boxes["bias_a"].top - 2 * GAP)
+
+    # the degeneration array's spare strip, both ends on its ring
+    degen = placed["degen"]
+    for port in ("B1", "B2"):
+        x, y, _ = degen.port(port)
+        edge = boxes["degen"].right if x > boxes["degen"].center().x else boxes["degen"].left
+        draw.box(cell, tech.METAL1, min(x, edge), y - WIRE // 2, max(x, edge), y + WIRE // 2)
+
+    # the tail's sources out to its ring, away from its tracks
+    tail = placed["tail"]
+    sources = tail.port("S")
+    for fraction in (0.2, 0.5, 0.8):
+        y = tech.snap(boxes["tail"].bottom + fraction * boxes["tail"].height())
+        draw.box(cell, tech.METAL1, boxes["tail"].left, y - WIRE // 2, sources[0], y + WIRE // 2)
+    draw.label(cell, "Metal1", "GND", caps.center().x, caps.bottom + 220)
