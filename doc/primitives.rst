@@ -261,10 +261,152 @@ the units, which couples TA to TB by 13.3 fF in ``cap_bank_x8``.
 .. image:: images/cap_bank_x8.png
    :width: 70%
 
+Coupling capacitor pairs
+------------------------
+
+``cap_pair(layout, name, width, length)`` draws two separate cap_cmim
+capacitors, A and B, each a MIM of ``width`` by ``length`` nm on a Metal5
+bottom plate of its own. B is A mirrored, so each sees the same surroundings,
+and there are no dummies. Every plate is brought down to a Metal2 pad with one
+via on each level, so that you can reach it on Metal2, drop onto it from
+Metal3 or come up to it from Metal1. The top plates (TA, TB) leave the MIM to
+the north on a TopMetal1 lead 1.64 um wide, which lands through one TopVia1 on
+a Metal5 island beyond the bottom plate. The bottom plates (BA, BB) drop from
+the plate's 0.6 um margin south of the MIM. Each pad is 0.38 um square, the
+least area that the rules allow on Metal2 to Metal4. A ptap ring labelled SUB
+lies 1 um clear of the plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``width``, ``length``
+     - 2400 to 30000 nm, a multiple of 10 nm
+
+Below 2.4 um the cmim PCell draws its TopMetal1 1.26 um wide, which fails
+TM1.a. Pairs of 2.4 um and 30 um square, 2.4 x 30 um and 30 x 2.4 um are clean
+in DRC. The sweep cells are sized by the model card's 1.5 fF/um2 of area and
+0.04 fF/um of edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - MIM
+     - model card
+     - area (um2)
+     - ``signoff extract``
+   * - ``cap_pair_100f``
+     - 8.11 x 8.11 um
+     - 99.96 fF
+     - 410.83
+     - 0.8 s
+   * - ``cap_pair_200f``
+     - 11.49 x 11.49 um
+     - 199.87 fF
+     - 627.62
+     - 0.9 s
+   * - ``cap_pair_300f``
+     - 14.09 x 14.09 um
+     - 300.05 fF
+     - 825.48
+     - 0.8 s
+
+.. image:: images/cap_pair_100f.png
+   :width: 80%
+
+Each plate loads whatever drives it with its capacitance to the substrate,
+which the kit's cap_cmim model leaves out. The table gives it for each plate
+as Magic extracts it, with the capacitance between the plates of each
+capacitor at 1 GHz. A and B read the same in every figure, because B is A
+mirrored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - TA, TB to SUB
+     - BA, BB to SUB
+     - A, B at tt
+     - A, B at slow
+     - A, B at fast
+   * - ``cap_pair_100f``
+     - 1.440 fF
+     - 1.917 fF
+     - 100.74 fF
+     - 110.58 fF
+     - 90.90 fF
+   * - ``cap_pair_200f``
+     - 1.965 fF
+     - 2.871 fF
+     - 201.01 fF
+     - 220.76 fF
+     - 181.24 fF
+   * - ``cap_pair_300f``
+     - 2.328 fF
+     - 3.717 fF
+     - 301.36 fF
+     - 331.06 fF
+     - 271.64 fF
+
+The Metal5 plate is 1.2 um larger than the MIM each way. At Magic's 7.136
+aF/um2 and 27.527 aF/um it gives 1.64 fF in ``cap_pair_100f``, the three
+pads under it add 0.15 fF, and the ring's Metal1 edge, inside Magic's 8 um
+halo, adds the rest. A ring 8.5 um clear took only 0.14 fF off each bottom
+plate, for three times the area. Magic adds 0.79 to 1.31 fF between the
+plates of each capacitor to the model card's figure.
+
+Note that Magic counts the edge of the PCell's TopMetal1 at about 37 aF/um to
+the substrate, as though the Metal5 plate, which reaches 0.875 um beyond that
+edge, did not lie under it. A bare 8.11 um cmim PCell reads 1.09 fF from its
+top plate to the substrate, and that is most of the top plate's figure in the
+table. The sign-off benches simulate Magic's figure, so budget it, although the
+silicon should see much less. Even in Magic's figures the top plate carries
+less than the bottom plate, so put the top plate on the node where the
+substrate capacitance costs most, such as a stage collector.
+
+The Metal5 plates of A and B stand 8 um apart, as far as Magic's side halo
+reaches, and the extraction has no capacitance from A to B. With the MIMs 2 um
+apart the 8.11 um pair had 1.1 fF from A to B (0.61 fF between the bottom
+plates, 0.42 fF between the top plates), which a differential signal sees
+twice on each side.
+
+The ``cap_pair`` bench holds every plate at half the supply through a sense
+source of its own and drives one plate, or SUB, at a time. The current in
+each sense source gives the capacitance between that plate and the driven
+one. The kit draws each cap_cmim with a capacitance sigma of 1% over the root
+of its area in um2, so the difference of A and B has a sigma of 0.17, 0.25
+and 0.30 fF at tt in the three cells. Draws of 200 samples, made with
+``signoff sim signoff/primitives.toml cap_pair --corner tt,slow,fast --samples 200 --seed N``
+on the extracted cells of commit 373fada, gave these sigmas of the difference.
+Every sample converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - ``cap_pair_100f``
+     - ``cap_pair_200f``
+     - ``cap_pair_300f``
+   * - 4127, tt, slow, fast
+     - 0.183, 0.201, 0.165 fF
+     - 0.257, 0.282, 0.231 fF
+     - 0.259, 0.285, 0.233 fF
+   * - 5503, tt, slow, fast
+     - 0.170, 0.187, 0.153 fF
+     - 0.263, 0.289, 0.237 fF
+     - 0.305, 0.335, 0.274 fF
+
+``tests/test_cap_pair.py`` compares the capacitance of each schematic with
+the model card, and the plate figures of the extracted ``cap_pair_100f`` with
+a hand calculation at Magic's rates: 1.79 fF against 1.92 fF on the bottom
+plates, and 1.50 fF against 1.44 fF on the top plates.
+
 MOS mirrors
 -----------
 
-``mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None)``
+``mos_mirror(layout, name, polarity, ratio, units=None, width=4000, length=None, diode=True)``
 draws an sg13_lv_nmos or sg13_lv_pmos mirror in one row of two-finger units
 that share a drain. The diode-connected input has ``units`` units and the
 output ``ratio`` times as many, in an order that reads the same from both ends
@@ -290,6 +432,8 @@ bar ties to S, and it has no substrate tie of its own, so keep a ptap nearby.
    * - ``length``
      - 500 to 5000 nm, a multiple of 10 nm (2000 nm for the nmos and 1000 nm
        for the pmos when left out)
+   * - ``diode``
+     - ``True`` or ``False`` (see Split gate below)
 
 The nmos mirrors default to a gate length of 2 um and the pmos mirrors to
 1 um. At 1 um the sg13_lv_nmos output current rises by about 29% from 0.3 V
@@ -539,6 +683,134 @@ sweep without mismatch) while VDSsat grows. The high rows' upper limit of 25%
 is therefore set from ``fast_cold`` rather than from the fast corner, and every
 mirror row holds at every crossing above. Use a cascode where the output must
 hold its current closer than that over a swing of 1.2 V.
+
+Split gate
+~~~~~~~~~~
+
+With ``diode=False``, ``mos_mirror`` leaves the input drain alone on IN and
+takes every active gate to a port G, on a third Metal2 track above OUT. A
+contact on the gate bar over each gate of the input units carries the gates
+up in Metal1. Use it where a circuit outside holds the input drain at the
+output's voltage, as the replica above the reference device of the detector's
+stage tail does. It works for both polarities. The swept cells are nmos only,
+and a pmos mirror of ratio 4 drawn with ``diode=False`` was clean in DRC and
+LVS in a scratch run. The default, ``diode=True``, draws exactly what it drew
+before: ``tests/test_mos_mirror.py`` compares every shape of
+``mos_mirror_n1``, ``_n4``, ``_p1`` and ``_p4`` with digests of the cells
+built at commit e65372f, which ``tests/cases/shape_digest.py`` wrote.
+
+``mos_mirror_n1s`` and ``mos_mirror_n8s`` are nmos mirrors of ratio 1 and 8
+at the default 4 um by 2 um fingers, in BAAB and BBBBABBBB order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - area (um2)
+     - wiring (fF)
+     - ``signoff extract``
+   * - ``mos_mirror_n1s``
+     - IN, G, OUT, S, SUB
+     - 253.31
+     - 26.56
+     - 0.8 s
+   * - ``mos_mirror_n8s``
+     - IN, G, OUT, S, SUB
+     - 480.12
+     - 54.57
+     - 0.8 s
+
+.. image:: images/mos_mirror_n8s.png
+   :width: 80%
+
+The ``mirror_split`` bench holds both drains of each mirror at 0.25 V and
+then at 0.6 V, and drives the gates from a current-controlled source, a tanh
+of the input device's current error with a gain of 100, bounded to 0 to
+1.5 V. The error is the output current over the ratio times the input
+current, less one, so the loop's residual (0.27 to 0.48% above the reference,
+printed as the loop figures) only moves the bias. ``mos_mirror_n8s`` is fed the
+stage's 56.25 uA (450 uA of tail), and ``mos_mirror_n1s`` 80 uA, 5 uA per um
+of input width like the other nmos benches. A plain VCVS that held the input
+drain while a current source fed it settled in about 1 of 1000 mismatch
+samples with the input drain below ground and the gate at zero, and a tanh 10
+times steeper let ngspice stop on its flat part with the gate at 1.5 V. Such
+a sample reads far off in the loop figures, whose rows allow 2%.
+
+With both drains at one voltage only mismatch is left, and the error without
+mismatch is under 1e-6%. ``tests/test_mirror_split.py`` gives one device
+a finger more on the schematic and expects the finger ratio: +6.25% for 17
+output fingers of ``mos_mirror_n8s``, -33.33% for 3 input fingers and +25% for
+5 output fingers of ``mos_mirror_n1s``. The table gives mean less and plus 3
+sigma of the rows' 20 samples in ``signoff run signoff/primitives.toml`` on
+commit 373fada, and of 200 samples drawn with
+``signoff sim signoff/primitives.toml mirror_split --corner tt,slow,fast --samples 200 --seed 4127``
+on the same cells, in which every sample converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - samples
+     - tt
+     - slow
+     - fast
+   * - ``mirror_n1s_250mv``
+     - within 4.5%
+     - 20
+     - -2.51 to 3.02%
+     - -3.08 to 3.70%
+     - -2.06 to 2.49%
+   * - ``mirror_n1s_600mv``
+     - within 4.5%
+     - 20
+     - -2.57 to 3.11%
+     - -3.11 to 3.75%
+     - -2.21 to 2.67%
+   * - ``mirror_n8s_250mv``
+     - within 4%
+     - 20
+     - -1.94 to 1.25%
+     - -2.46 to 1.58%
+     - -1.53 to 1.00%
+   * - ``mirror_n8s_600mv``
+     - within 4%
+     - 20
+     - -2.07 to 1.33%
+     - -2.51 to 1.61%
+     - -1.77 to 1.15%
+   * - ``mirror_n1s_250mv``
+     - within 4.5%
+     - 200
+     - -2.43 to 2.28%
+     - -2.98 to 2.78%
+     - -2.01 to 1.89%
+   * - ``mirror_n1s_600mv``
+     - within 4.5%
+     - 200
+     - -2.49 to 2.34%
+     - -3.01 to 2.82%
+     - -2.14 to 2.02%
+   * - ``mirror_n8s_250mv``
+     - within 4%
+     - 200
+     - -1.99 to 2.07%
+     - -2.50 to 2.59%
+     - -1.58 to 1.65%
+   * - ``mirror_n8s_600mv``
+     - within 4%
+     - 200
+     - -2.11 to 2.19%
+     - -2.54 to 2.64%
+     - -1.82 to 1.89%
+
+In those 200 samples the loop left the input current 0.27 to 0.48% above its
+reference. At the default 4 um by 2 um fingers, mean and 3 sigma of
+``mos_mirror_n8s`` reach about 2.6% at the slow corner. A tail that must hold
+its current within about 1% needs longer gates, because at a fixed current
+the spread of a strongly inverted device falls with its gate length and
+hardly with its width.
 
 Swept cells and their figures
 -----------------------------
