@@ -130,16 +130,19 @@ def _route(cell, placed):
     # collectors: up from the pair's tracks to the loads, and out to the top edge
     ca, cb = pair.port("CA"), pair.port("CB")
     load_a, load_b = loads.port("A1"), loads.port("B1")
+    # the outputs stand where the next stage's inputs land, with its capacitors just clear of the loads
     top = loads.bbox().top + GAP
     out_x = {"A": caps.port("BA")[0], "B": caps.port("BB")[0]}
+    out_y = top + caps.port("BA")[1] - caps_box.bottom
     junction_y = pair_box.top + 1000
     for side, track_y, exit_x, load in (("A", ca[1], -2000, load_a), ("B", cb[1], 2000, load_b)):
         via(cell, exit_x, track_y, "Metal2", "Metal3")
         wire(cell, "Metal3", [(exit_x, track_y), (exit_x, junction_y), (load[0], junction_y),
                               (load[0], load[1])])
         via(cell, load[0], load[1], "Metal1", "Metal3")
-        wire(cell, "Metal3", [(exit_x, junction_y), (out_x[side], junction_y), (out_x[side], top)])
-        draw.label(cell, "Metal3", f"OUT{side}", out_x[side], top - WIRE // 2)
+        wire(cell, "Metal3", [(exit_x, junction_y), (out_x[side], junction_y), (out_x[side], out_y)])
+        via(cell, out_x[side], out_y, "Metal2", "Metal3")
+        draw.label(cell, "Metal2", f"OUT{side}", out_x[side], out_y)
 
     # tail: common emitter across to the output device on Metal4, over the base wiring
     e = pair.port("E")
