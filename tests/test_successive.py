@@ -185,3 +185,34 @@ def test_droop_given_twice():
     print("frequency_pair refuses a droop_db beside its own 6 GHz droop")
     with pytest.raises(ValueError):
         successive.frequency_pair([-30.0], 0.3, droop_db=0.3, **GOOD)
+
+
+def test_equal_stage_gains_match_one_gain():
+    pin = np.arange(-70.0, 6.0 + 1e-9, 4.0)
+    one = successive.curve(pin, stages=5, gain_db=9.8)
+    each = successive.curve(pin, stages=5, gain_db=(9.8,) * 5)
+    assert np.array_equal(one, each)
+
+
+@pytest.mark.parametrize("gains", [(12.0, 8.0, 10.0), (8.0, 12.0, 10.0)])
+def test_unequal_stage_gains_in_either_order(gains):
+    # the first stage's gain moves every later tap, so the order matters; by
+    # hand, the small-signal level at the last tap is the sum of the gains
+    pin = np.arange(-90.0, -50.0 + 1e-9, 10.0)
+    curve = successive.curve(pin, stages=3, gain_db=gains)
+    swapped = successive.curve(pin, stages=3, gain_db=gains[::-1])
+    print(f"gains {gains}: VOUT {curve * 1e3} mV, reversed {swapped * 1e3} mV")
+    assert not np.allclose(curve, swapped)
+    levels = successive.tap_levels(-90.0, stages=3, gain_db=gains)
+    # far below the knee the tap law is square, so tap 3 over tap 0 is (30 dB of voltage) squared
+    assert levels[3] / levels[0] == pytest.approx(10 ** (2 * sum(gains) / 20), rel=0.01)
+    with pytest.raises(ValueError, match="differ in gain"):
+        successive.analytic_slope(stages=3, gain_db=gains)
+
+
+@pytest.mark.parametrize("gains, message", [((10.0, 10.0), "2 gains for 3 stages"),
+                                            ((10.0, -1.0, 10.0), "positive"),
+                                            ((10.0, float("nan"), 10.0), "finite")])
+def test_bad_stage_gains(gains, message):
+    with pytest.raises(ValueError, match=message):
+        successive.curve(-30.0, stages=3, gain_db=gains)

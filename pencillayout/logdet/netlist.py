@@ -1,6 +1,7 @@
 """Schematic-level decks of the detector chain"""
 
 import argparse
+import concurrent.futures
 import csv
 import dataclasses
 import math
@@ -16,29 +17,51 @@ HEAD_OHM_M = 35e-6
 WIDTH_GROWTH_M = 0.012e-6
 LOAD_WIDTH_M = 1e-6
 
+# cap_cmim lengths go to the PCell on a 10 nm grid
+CMIM_GRID_M = 10e-9
+
 RECT_CM_OHM = 50e3
-RECT_CM_F = 1e-12
 BENCH_LOAD_OHM = 1e6
 BENCH_LOAD_F = 1e-12
+# least rppd width (Rppd.a) and least MIM width (Mim.a) of the kit's layout rules
+BIAS_WIDTH_LEAST_M = 0.5e-6
+CMIM_SIDE_LEAST_M = 1.14e-6
+# Transient steps: at 20 ps most 1 GHz curves away from the typical corner
+# stopped on a too small time step in a rectifier device, and at 10 ps all
+# but one of 52 ran
+STEP_LIMIT_S = 10e-12
 NOISE_BAND = (10e6, 20e9)
 NOISE_POINTS = 100
 
 
+# The capacitances in F beyond the devices are per side. collectors_f and
+# bases_f join the two sides, so in differential mode each counts twice.
 @dataclasses.dataclass(frozen=True)
 class Params:
     stages: int = 5
     tail_a: float = 400e-6
     load_ohm: float = 600.0
     units: int = 3
+    unit_nx: int = 1
     ef_tail_a: float = 0.0
     rect_tail_a: float = 60e-6
     rect_n: int = 4
+    rect_cm_f: float = 1e-12
     r_out_ohm: float = 5000.0
-    c_couple_f: float = 2e-12
-    r_bias_ohm: float = 20e3
+    couple_side_m: float = 11.49e-6
+    r_bias_ohm: float = 16e3
+    bias_width_m: float = 0.5e-6
     v_b: float = 1.10
     c_filter_f: float = 2e-12
-    wiring_f: float = 0.0
+    collector_f: float = 0.0
+    collectors_f: float = 0.0
+    neutralising_f: float = 0.0
+    miller_f: float = 0.0
+    base_f: float = 0.0
+    bases_f: float = 0.0
+    tap_f: float = 0.0
+    couple_out_f: float = 0.0
+    couple_in_f: float = 0.0
     ideal_load: bool = False
 
 
@@ -56,17 +79,26 @@ def params_of(given=None):
     else:
         raise ValueError(f"parameters must be a Params or a dict, got {type(given).__name__}")
 
-    counts = {"stages": 1, "units": 0, "rect_n": 1}
+    counts = {"stages": 1, "units": 0, "unit_nx": 1, "rect_n": 1}
     for name, least in counts.items():
         value = getattr(chosen, name)
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
-    positive = ["tail_a", "load_ohm", "rect_tail_a", "r_out_ohm", "c_couple_f", "r_bias_ohm", "v_b"]
+    if chosen.unit_nx > 4:
+        raise ValueError(f"unit_nx must be 1 to 4 emitters, got {chosen.unit_nx}")
+    if chosen.units % chosen.unit_nx:
+        raise ValueError(f"units ({chosen.units}) must be a whole number of "
+                         f"Nx={chosen.unit_nx} devices")
+    positive = ["tail_a", "load_ohm", "rect_tail_a", "r_out_ohm", "couple_side_m", "r_bias_ohm",
+                "bias_width_m", "v_b"]
     for name in positive:
         value = getattr(chosen, name)
         if not _finite(value) or value <= 0:
             raise ValueError(f"{name} must be a positive number, got {value!r}")
-    for name in ["ef_tail_a", "c_filter_f", "wiring_f"]:
+    extras = ["ef_tail_a", "rect_cm_f", "c_filter_f", "collector_f", "collectors_f",
+              "neutralising_f", "miller_f", "base_f", "bases_f", "tap_f", "couple_out_f",
+              "couple_in_f"]
+    for name in extras:
         value = getattr(chosen, name)
         if not _finite(value) or value < 0:
             raise ValueError(f"{name} must be zero or positive, got {value!r}")
@@ -75,6 +107,15 @@ def params_of(given=None):
     if not chosen.ideal_load and chosen.load_ohm <= load_head_ohm():
         raise ValueError(f"an rppd load must exceed its heads of {load_head_ohm():.0f} ohm, "
                          f"got {chosen.load_ohm}")
+    if chosen.bias_width_m < BIAS_WIDTH_LEAST_M - 1e-12:
+        raise ValueError(f"bias_width_m must be at least {BIAS_WIDTH_LEAST_M * 1e6:g} um (Rppd.a), "
+                         f"got {chosen.bias_width_m!r}")
+    if chosen.r_bias_ohm <= load_head_ohm(chosen.bias_width_m):
+        raise ValueError(f"an rppd bias resistor must exceed its heads of "
+                         f"{load_head_ohm(chosen.bias_width_m):.0f} ohm, got {chosen.r_bias_ohm}")
+    if chosen.couple_side_m < CMIM_SIDE_LEAST_M - 1e-12:
+        raise ValueError(f"couple_side_m must be at least {CMIM_SIDE_LEAST_M * 1e6:g} um (Mim.a), "
+                         f"got {chosen.couple_side_m!r}")
     return chosen
 
 
@@ -82,13 +123,23 @@ def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def load_head_ohm():
-    return 2 * HEAD_OHM_M / LOAD_WIDTH_M
+def load_head_ohm(width_m=LOAD_WIDTH_M):
+    return 2 * HEAD_OHM_M / width_m
 
 
-def load_length_m(ohm):
+def load_length_m(ohm, width_m=LOAD_WIDTH_M):
     """rppd length that gives `ohm` at the typical sheet, heads included."""
-    return (ohm - load_head_ohm()) * (LOAD_WIDTH_M + WIDTH_GROWTH_M) / SHEET_OHM
+    return (ohm - load_head_ohm(width_m)) * (width_m + WIDTH_GROWTH_M) / SHEET_OHM
+
+
+def rppd_line(name, node_a, node_b, ohm, width_m=LOAD_WIDTH_M):
+    return (f"{name} {node_a} {node_b} 0 rppd w={width_m:.6g} "
+            f"l={load_length_m(ohm, width_m):.6g} b=0 m=1")
+
+
+def cmim_side_m(side_m):
+    """A cap_cmim side on the PCell's grid."""
+    return round(side_m / CMIM_GRID_M) * CMIM_GRID_M
 
 
 def ideal_tail_a(params):
@@ -122,18 +173,24 @@ def stage(params, k):
         if p.ideal_load:
             lines.append(f"RL{k}{side.upper()} vcc c{k}{side} {p.load_ohm:.6g}")
         else:
-            length = load_length_m(p.load_ohm)
-            lines.append(f"XRL{k}{side.upper()} vcc c{k}{side} 0 rppd w={LOAD_WIDTH_M:.6g} "
-                         f"l={length:.6g} b=0 m=1")
+            lines.append(rppd_line(f"XRL{k}{side.upper()}", "vcc", f"c{k}{side}", p.load_ohm))
 
     # unit collector on one collector, unit base and emitter on the opposite base
     if p.units:
-        lines.append(f"XN{k}A c{k}a b{k}b b{k}b 0 npn13G2 Nx=1 m={p.units}")
-        lines.append(f"XN{k}B c{k}b b{k}a b{k}a 0 npn13G2 Nx=1 m={p.units}")
+        count = p.units // p.unit_nx
+        lines.append(f"XN{k}A c{k}a b{k}b b{k}b 0 npn13G2 Nx={p.unit_nx} m={count}")
+        lines.append(f"XN{k}B c{k}b b{k}a b{k}a 0 npn13G2 Nx={p.unit_nx} m={count}")
 
-    if p.wiring_f > 0:
-        lines.append(f"CW{k}A c{k}a 0 {p.wiring_f:.6g}")
-        lines.append(f"CW{k}B c{k}b 0 {p.wiring_f:.6g}")
+    # capacitance beyond the devices
+    extras = [("CG", "c{k}a", "0", p.collector_f), ("CG", "c{k}b", "0", p.collector_f),
+              ("CX", "c{k}a", "c{k}b", p.collectors_f),
+              ("CN", "c{k}a", "b{k}b", p.neutralising_f), ("CN", "c{k}b", "b{k}a", p.neutralising_f),
+              ("CM", "c{k}a", "b{k}a", p.miller_f), ("CM", "c{k}b", "b{k}b", p.miller_f),
+              ("CB", "b{k}a", "0", p.base_f), ("CB", "b{k}b", "0", p.base_f),
+              ("CY", "b{k}a", "b{k}b", p.bases_f)]
+    for index, (prefix, node_a, node_b, value) in enumerate(extras):
+        if value > 0:
+            lines.append(f"{prefix}{k}_{index} {node_a.format(k=k)} {node_b.format(k=k)} {value:.6g}")
 
     if p.ef_tail_a > 0:
         for side in "ab":
@@ -143,13 +200,23 @@ def stage(params, k):
 
 
 def coupling(params, k, source_a, source_b):
-    """AC coupling of two nodes into stage k's bases, biased from V_B."""
+    """AC coupling of two nodes into stage k's bases, biased from V_B through rppd.
+
+    cap_cmim has no substrate term, so the plates and their wiring are
+    capacitors of their own, on the driving node and on the base.
+    """
     p = params_of(params)
-    return [f"* coupling into stage {k}",
-            f"CC{k}A {source_a} b{k}a {p.c_couple_f:.6g}",
-            f"CC{k}B {source_b} b{k}b {p.c_couple_f:.6g}",
-            f"RB{k}A b{k}a vb {p.r_bias_ohm:.6g}",
-            f"RB{k}B b{k}b vb {p.r_bias_ohm:.6g}"]
+    side = cmim_side_m(p.couple_side_m)
+    lines = [f"* coupling into stage {k}",
+             f"XCC{k}A {source_a} b{k}a cap_cmim w={side:.6g} l={side:.6g}",
+             f"XCC{k}B {source_b} b{k}b cap_cmim w={side:.6g} l={side:.6g}",
+             rppd_line(f"XRB{k}A", f"b{k}a", "vb", p.r_bias_ohm, p.bias_width_m),
+             rppd_line(f"XRB{k}B", f"b{k}b", "vb", p.r_bias_ohm, p.bias_width_m)]
+    for name, node, value in ((f"CP{k}A", source_a, p.couple_out_f), (f"CP{k}B", source_b, p.couple_out_f),
+                              (f"CQ{k}A", f"b{k}a", p.couple_in_f), (f"CQ{k}B", f"b{k}b", p.couple_in_f)):
+        if value > 0 and node != "0":
+            lines.append(f"{name} {node} 0 {value:.6g}")
+    return lines
 
 
 def tap(params, k, node_a, node_b):
@@ -163,14 +230,21 @@ def tap(params, k, node_a, node_b):
     the rectifier tail node at -0.47 V, which only an ideal sink allows.
     """
     p = params_of(params)
-    return [f"* tap {k}",
-            f"XD{k}A sum {node_a} r{k} 0 npn13G2 Nx=1",
-            f"XD{k}B sum {node_b} r{k} 0 npn13G2 Nx=1",
-            f"XD{k}R vcc m{k} r{k} 0 npn13G2 Nx=1 m={p.rect_n}",
-            f"RM{k}A {node_a} m{k} {RECT_CM_OHM:.6g}",
-            f"RM{k}B {node_b} m{k} {RECT_CM_OHM:.6g}",
-            f"CM{k} m{k} 0 {RECT_CM_F:.6g}",
-            f"IR{k} r{k} 0 DC {p.rect_tail_a:.6g}"]
+    lines = [f"* tap {k}",
+             f"XD{k}A sum {node_a} r{k} 0 npn13G2 Nx=1",
+             f"XD{k}B sum {node_b} r{k} 0 npn13G2 Nx=1",
+             f"XD{k}R vcc m{k} r{k} 0 npn13G2 Nx=1 m={p.rect_n}",
+             f"RM{k}A {node_a} m{k} {RECT_CM_OHM:.6g}",
+             f"RM{k}B {node_b} m{k} {RECT_CM_OHM:.6g}",
+             f"IR{k} r{k} 0 DC {p.rect_tail_a:.6g}"]
+    if p.rect_cm_f > 0:
+        lines.append(f"CM{k} m{k} 0 {p.rect_cm_f:.6g}")
+    if p.tap_f > 0:
+        lines += [f"CT{k}A {node_a} 0 {p.tap_f:.6g}", f"CT{k}B {node_b} 0 {p.tap_f:.6g}"]
+    return lines
+
+
+DRIVES = ("rfin", "bases", "cell")
 
 
 def chain(params, drive="rfin", freq_hz=1e9):
@@ -180,11 +254,12 @@ def chain(params, drive="rfin", freq_hz=1e9):
     node `amp` times a sine at freq_hz, plus AC 1 through VS for small-signal
     runs. drive "bases": VIN is the differential input of stage 1, placed
     half on each base in opposite phase about V_B by ideal E sources, and
-    tap 0 is left out.
+    tap 0 is left out. drive "cell": the same at the inputs i1a/i1b of stage
+    1's coupling capacitors, as a bench drives the stage cell.
     """
     p = params_of(params)
-    if drive not in ("rfin", "bases"):
-        raise ValueError(f"drive must be 'rfin' or 'bases', got {drive!r}")
+    if drive not in DRIVES:
+        raise ValueError(f"drive must be one of {', '.join(DRIVES)}, got {drive!r}")
     if not _finite(freq_hz) or freq_hz <= 0:
         raise ValueError(f"frequency must be positive, got {freq_hz!r}")
     taps = p.stages + 1 if drive == "rfin" else p.stages
@@ -206,11 +281,17 @@ def chain(params, drive="rfin", freq_hz=1e9):
                   "RT rfin 0 50"]
         lines += coupling(p, 1, "rfin", "0")
         lines += tap(p, 0, "b1a", "b1b")
-    else:
+    elif drive == "bases":
         lines += ["* differential drive at stage 1's bases",
                   "VIN vin 0 DC 0 AC 1",
                   "EDA b1a vb vin 0 0.5",
                   "EDB b1b vb vin 0 -0.5"]
+    else:
+        lines += ["* differential drive at stage 1's coupling capacitors",
+                  "VIN vin 0 DC 0 AC 1",
+                  "EDA i1a vb vin 0 0.5",
+                  "EDB i1b vb vin 0 -0.5"]
+        lines += coupling(p, 1, "i1a", "i1b")
 
     # stages and their taps
     for k in range(1, p.stages + 1):
@@ -245,18 +326,22 @@ STAGE_DECK_STAGES = 3
 
 def stage_deck(params):
     p = dataclasses.replace(params_of(params), stages=STAGE_DECK_STAGES)
-    return chain(p, drive="bases")
+    return chain(p, drive="cell")
 
 
 def stage_ac(params, corner, temp=None):
     """Differential gain, droop and bandwidth of one loaded stage.
 
-    The stage is driven directly at its bases (no coupling network) and its
-    output is taken at the nodes that its tap sees.
+    The stage cell is driven at its coupling capacitors, and its output is
+    taken at the nodes that its tap sees. gain_* and f3db_ghz are from the
+    bases to that output (the pair alone), cell_* from the coupling
+    capacitors' inputs (the whole stage cell), and corner_mhz is where the
+    cell's gain is 3 dB below its 1 GHz value.
     """
     p = params_of(params)
     out_a, out_b = outputs(p, 1)
     control = ["op"]
+    control += _echo("vb_v", "v(b1a)")
     control += _echo("vc_v", "v(c1a)")
     control += _echo("ve_v", "v(e1)")
     control += _echo("vtap_v", f"v({out_a})")
@@ -277,8 +362,25 @@ def stage_ac(params, corner, temp=None):
     control += _echo("f3db_ghz", "f3db_hz / 1e9")
     control += _echo("peak_db", "vecmax(gain) - gain_100mhz_db")
     control += _echo("single_1ghz_db", "single_1ghz_db")
+
+    # the whole cell, from its coupling capacitors
+    control += [f"let cell = db((v({out_a}) - v({out_b})) / (v(i1a) - v(i1b)))",
+                "meas ac cell_1ghz_db find cell at=1g",
+                "meas ac cell_6ghz_db find cell at=6g"]
+    control += _echo("cell_1ghz_db", "cell_1ghz_db")
+    control += _echo("cell_6ghz_db", "cell_6ghz_db")
+    control += _echo("cell_droop_6ghz_db", "cell_1ghz_db - cell_6ghz_db")
+
+    # The coupling corner needs a sweep from further down. A new analysis
+    # makes a new plot, so the 1 GHz figure comes along as a variable.
+    control += ["set cell_1ghz = \"$&cell_1ghz_db\"",
+                "ac dec 50 100k 2g",
+                f"let low = db((v({out_a}) - v({out_b})) / (v(i1a) - v(i1b))) - $cell_1ghz + 3",
+                "meas ac corner_hz when low=0 rise=1"]
+    control += _echo("corner_mhz", "corner_hz / 1e6")
     deck = _deck("one loaded stage, AC", stage_deck(p), control)
-    return spice.run(deck, corner, temp, expect=["gain_1ghz_db", "f3db_ghz", "single_1ghz_db"])
+    return spice.run(deck, corner, temp, expect=["gain_1ghz_db", "f3db_ghz", "single_1ghz_db",
+                                                 "cell_1ghz_db", "cell_droop_6ghz_db", "corner_mhz"])
 
 
 # ngspice's integrated input noise moves by 0.4 dB between 40 and 80 points a
@@ -366,7 +468,7 @@ def curve_timing(params, freq_hz):
     return settle, window, settle + window
 
 
-def curve_deck(params, freq_hz, pin_dbm_list, steps_per_period=50):
+def curve_deck(params, freq_hz, pin_dbm_list, steps_per_period=50, step_limit_s=STEP_LIMIT_S):
     p = params_of(params)
     levels = [float(level) for level in pin_dbm_list]
     if not levels:
@@ -391,9 +493,11 @@ def curve_deck(params, freq_hz, pin_dbm_list, steps_per_period=50):
         "VAMP amp 0 DC 0", f"VAMP amp 0 PWL({shape})")
 
     # At 25 points a period the 1 GHz curve at tt stops on a NaN in an npn13G2
-    # self-heating node (timestep too small), so the default is 50.
+    # self-heating node (timestep too small), so the default is 50, and never
+    # more than step_limit_s
+    largest = min(period / steps_per_period, step_limit_s)
     control = ["save vout vcc#branch vsum#branch",
-               f"tran {period / 4:.6g} {stop:.6g} 0 {period / steps_per_period:.6g}"]
+               f"tran {period / 4:.6g} {stop:.6g} 0 {largest:.6g}"]
     # average the last window of every step, and the window before it
     for index in range(len(levels)):
         end = lead + (index + 1) * step
@@ -409,17 +513,20 @@ def curve_deck(params, freq_hz, pin_dbm_list, steps_per_period=50):
     return _deck(title, netlist, control), levels
 
 
-def curve_figures(params, corner, freq_hz, pin_dbm_list, temp=None, steps_per_period=50):
+def curve_figures(params, corner, freq_hz, pin_dbm_list, temp=None, steps_per_period=50,
+                  step_limit_s=STEP_LIMIT_S):
     """All figures of a stepped curve: VOUT, the window before it, and supply current."""
-    deck, levels = curve_deck(params, freq_hz, pin_dbm_list, steps_per_period)
+    deck, levels = curve_deck(params, freq_hz, pin_dbm_list, steps_per_period, step_limit_s)
     expect = [f"vout_{index}" for index in range(len(levels))]
     expect += [f"idd_{index}" for index in range(len(levels))]
     return spice.run(deck, corner, temp, expect=expect, timeout=1800), levels
 
 
-def chain_curve(params, corner, freq_hz, pin_dbm_list, csv_path=None, temp=None):
+def chain_curve(params, corner, freq_hz, pin_dbm_list, csv_path=None, temp=None,
+                step_limit_s=STEP_LIMIT_S):
     """Rows (pin_dbm, vout_v, idd_ma) of one stepped transient, written as CSV if asked."""
-    figures, levels = curve_figures(params, corner, freq_hz, pin_dbm_list, temp)
+    figures, levels = curve_figures(params, corner, freq_hz, pin_dbm_list, temp,
+                                    step_limit_s=step_limit_s)
     rows = [(level, figures[f"vout_{index}"], figures[f"idd_{index}"])
             for index, level in enumerate(levels)]
     if csv_path:
@@ -431,13 +538,47 @@ def chain_curve(params, corner, freq_hz, pin_dbm_list, csv_path=None, temp=None)
     return rows
 
 
+def side_by_side(tasks, workers=2):
+    """Run independent callables in threads, each of which starts one ngspice.
+
+    Returns the results and the errors, each a dict by the tasks' keys, in
+    the order the tasks were given.
+    """
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"workers must be a whole number from 1, got {workers!r}")
+    results, errors = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(task) for key, task in tasks.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except Exception as error:  # noqa: BLE001 - every failure is handed back by key
+                errors[key] = error
+    return results, errors
+
+
+SHIFT_FREQUENCIES = (1e9, 6e9)
+
+
+def shift_curves(params, corner, pin_dbm_list, temp=None):
+    """Rows of the 1 and 6 GHz stepped transients over the same levels, run side by side."""
+    tasks = {frequency: (lambda frequency=frequency: chain_curve(params, corner, frequency,
+                                                                 pin_dbm_list, temp=temp))
+             for frequency in SHIFT_FREQUENCIES}
+    results, errors = side_by_side(tasks, workers=2)
+    if errors:
+        frequency, error = next(iter(errors.items()))
+        raise spice.SpiceError(f"the {frequency / 1e9:g} GHz curve at {corner} failed: {error}")
+    return results[1e9], results[6e9]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic-level runs of the detector chain")
-    parser.add_argument("run", choices=["ac", "noise", "chain_noise", "curve"])
+    parser.add_argument("run", choices=["ac", "noise", "chain_noise", "curve", "shift"])
     parser.add_argument("corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="parameter to change, for example wiring_f=5e-15")
+                        help="parameter to change, for example collector_f=5e-15")
     parser.add_argument("--freq", type=float, default=1e9)
     parser.add_argument("--pin", default="-70:6:2", help="first:last:step in dBm")
     parser.add_argument("--csv")
@@ -455,15 +596,26 @@ def main(argv=None):
     params = params_of(changes)
 
     began = time.monotonic()
-    if arguments.run == "curve":
+    if arguments.run in ("curve", "shift"):
         first, last, step = (float(word) for word in arguments.pin.split(":"))
         count = int(round((last - first) / step)) + 1
         levels = [first + index * step for index in range(count)]
+    if arguments.run == "curve":
         rows = chain_curve(params, arguments.corner, arguments.freq, levels, arguments.csv,
                            arguments.temp)
         print("pin_dbm,vout_v,idd_ma")
         for row in rows:
             print(f"{row[0]:g},{row[1]:.6g},{row[2]:.6g}")
+    elif arguments.run == "shift":
+        from pencillayout.measure import conformance
+
+        print(f"running the 1 and 6 GHz curves side by side at {arguments.corner}")
+        curves = shift_curves(params, arguments.corner, levels, arguments.temp)
+        print("pin_dbm,vout_1ghz_v,vout_6ghz_v,idd_ma")
+        for low, high in zip(*curves):
+            print(f"{low[0]:g},{low[1]:.6g},{high[1]:.6g},{max(low[2], high[2]):.6g}")
+        pair = conformance.pair_figures(*(conformance.make_curve(*zip(*rows)) for rows in curves))
+        conformance.print_figures(pair)
     else:
         run = {"ac": stage_ac, "noise": stage_noise, "chain_noise": chain_noise}[arguments.run]
         for name, value in run(params, arguments.corner, arguments.temp).items():

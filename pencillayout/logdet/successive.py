@@ -68,7 +68,8 @@ class Chain:
     """A limiting chain with its rectifier taps.
 
     stages: number of limiting stages N, with N + 1 taps
-    gain_db: small-signal differential gain of one stage, A
+    gain_db: small-signal differential gain of one stage, A, or a tuple of
+        N gains, stage 1 first
     limit_v: differential output peak at full limiting, L
     rect_tail_a: rectifier tail current I_R
     rect_n: size of the rectifier's reference device in unit devices
@@ -83,7 +84,7 @@ class Chain:
     """
 
     stages: int
-    gain_db: float
+    gain_db: float | tuple
     limit_v: float = 0.25
     rect_tail_a: float = 60e-6
     rect_n: float = 4.0
@@ -98,15 +99,26 @@ class Chain:
             raise ValueError(f"stages must be a whole number, got {self.stages!r}")
         if self.stages < 1:
             raise ValueError(f"stages must be at least 1, got {self.stages}")
-        for name in ("gain_db", "limit_v", "rect_tail_a", "rect_n", "r_out_ohm"):
+        for name in ("limit_v", "rect_tail_a", "rect_n", "r_out_ohm"):
             _positive(name, getattr(self, name))
         for name in ("droop_db", "noise_v_rms", "floor_v"):
             _number(name, getattr(self, name))
         if self.noise_v_rms < 0:
             raise ValueError(f"noise_v_rms must not be negative, got {self.noise_v_rms}")
-        if self.gain_db - self.droop_db <= 0:
-            raise ValueError(f"a droop of {self.droop_db} dB leaves no gain of {self.gain_db} dB")
+        for gain in self.gains_db:
+            _positive("gain_db", gain)
+            if gain - self.droop_db <= 0:
+                raise ValueError(f"a droop of {self.droop_db} dB leaves no gain of {gain} dB")
         thermal_voltage(self.temperature_c)
+
+    @property
+    def gains_db(self):
+        """Gain of every stage in dB, stage 1 first."""
+        if isinstance(self.gain_db, (tuple, list, np.ndarray)):
+            if len(self.gain_db) != self.stages:
+                raise ValueError(f"gain_db holds {len(self.gain_db)} gains for {self.stages} stages")
+            return tuple(self.gain_db)
+        return (self.gain_db,) * self.stages
 
     @property
     def vt(self):
@@ -114,7 +126,14 @@ class Chain:
 
     @property
     def stage_gain(self):
-        return 10.0 ** ((self.gain_db - self.droop_db) / 20.0)
+        """Linear gain of one stage; only for a chain of equal stages."""
+        if len(set(self.gains_db)) != 1:
+            raise ValueError("the stages differ in gain, so no single stage gain stands for them")
+        return 10.0 ** ((self.gains_db[0] - self.droop_db) / 20.0)
+
+    @property
+    def stage_gains(self):
+        return [10.0 ** ((gain - self.droop_db) / 20.0) for gain in self.gains_db]
 
     @property
     def tap_swing_a(self):
@@ -173,13 +192,14 @@ def tap_levels(pin_dbm, **chain):
     weights = np.outer(phase_weights, np.full(noise.size, 1.0 / noise.size))
 
     # pass each waveform down the chain
+    gains = model.stage_gains
     levels = np.empty((peaks.size, model.stages + 1))
     for start in range(0, peaks.size, POWER_CHUNK):
         block = slice(start, start + POWER_CHUNK)
         wave = peaks[block, None, None] * sines[None, :, None] + noise[None, None, :]
         for tap in range(model.stages + 1):
             if tap:
-                wave = model.limit_v * np.tanh(model.stage_gain * wave / model.limit_v)
+                wave = model.limit_v * np.tanh(gains[tap - 1] * wave / model.limit_v)
             shortfall = _shortfall(wave, model.rect_tail_a, model.rect_n, model.vt)
             levels[block, tap] = model.tap_swing_a - np.einsum("pjk,jk->p", shortfall, weights)
     return levels.reshape(np.shape(pin_dbm) + (model.stages + 1,))
@@ -205,7 +225,7 @@ def frequency_pair(pin_dbm, droop_6ghz_db, **chain):
 def analytic_slope(**chain):
     """Slope in V/dB of ideal stages, I_R n / (2 + n) * R_out / (gain_db - droop_db)."""
     model = Chain(**chain)
-    return model.tap_swing_a * model.r_out_ohm / (model.gain_db - model.droop_db)
+    return model.tap_swing_a * model.r_out_ohm / (20 * math.log10(model.stage_gain))
 
 
 def analytic_ripple(**chain):
@@ -219,7 +239,7 @@ def analytic_ripple(**chain):
     period, with the law averaged over a sine on the phase grid of tap_levels.
     """
     model = Chain(**chain)
-    period_db = model.gain_db - model.droop_db
+    period_db = 20 * math.log10(model.stage_gain)
     level_db = np.linspace(0.0, period_db, 400, endpoint=False)
 
     # reach 160 dB either side of the knee
