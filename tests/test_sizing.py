@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = [("tt", 27.0), ("slow", -40.0), ("fast", 85.0)]
 
 # the chosen design with its parasitic capacitance on every node
-DESIGN = sizing.CHOSEN
+DESIGN = sizing.PLAIN
 
 
 def test_table_interpolates_between_rows():
@@ -228,9 +228,9 @@ def test_probing_one_collector_fails_the_comparison(tmp_path):
     patch = os.path.join(ROOT, "tests", "faults", "probe_one_collector.patch")
     subprocess.run(["patch", "-p1", "-i", patch], cwd=copy, check=True, capture_output=True)
     script = ("import sys\nfrom pencillayout.logdet import netlist, sizing\n"
-              "model = sizing.Model(sizing.CHOSEN, 'tt', 27.0)\n"
+              "model = sizing.Model(sizing.PLAIN, 'tt', 27.0)\n"
               "predicted = model.stage(following=netlist.STAGE_DECK_STAGES - 1)\n"
-              "simulated = netlist.stage_ac(sizing.netlist_params(sizing.CHOSEN, model), 'tt')\n"
+              "simulated = netlist.stage_ac(sizing.netlist_params(sizing.PLAIN, model), 'tt')\n"
               "share = abs(10 ** ((predicted.gain_1ghz_db - simulated['gain_1ghz_db']) / 20) - 1)\n"
               "print(f'gain differs by {share:.3f}')\nsys.exit(0 if share <= 0.10 else 1)\n")
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True,

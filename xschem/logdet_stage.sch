@@ -4,42 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {Detector limiting stage: cap_cmim coupling capacitors, top plate on the base and bottom plate on the input, rppd base bias resistors from VB (four strips in series a side), a neutralised npn13G2 pair with junction units of three emitters and a replica of one side, rppd loads of 550 ohm, an rppd resistor in the replica's emitter that takes up the replica's lower current density, and a sg13_lv_nmos tail mirror of ratio 8 whose reference drain is held at the tail's voltage by the replica.} -300 -300 0 0 0.3 0.3 {}
-N 0 -60 0 -30 {lab=BA}
-N 0 30 0 60 {lab=INA}
+T {Detector limiting stage: cap_cmim coupling capacitors, top plate on the input and bottom plate on the base, rppd base bias resistors from VB (four strips in series a side), a neutralised npn13G2 pair with junction units of three emitters and a replica of one side, rppd loads of 550 ohm, an rppd resistor in the replica's emitter that takes up the replica's lower current density, and a sg13_lv_nmos tail mirror of ratio 8 whose reference drain is held at the tail's voltage by the replica.} -300 -300 0 0 0.3 0.3 {}
+N 0 -60 0 -30 {lab=INA}
+N 0 30 0 60 {lab=BA}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCA model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -60 0 0 {name=l1t lab=BA}
-C {lab_pin.sym} 0 60 0 0 {name=l1b lab=INA}
-N 120 -60 120 -30 {lab=BB}
-N 120 30 120 60 {lab=INB}
+C {lab_pin.sym} 0 -60 0 0 {name=l1t lab=INA}
+C {lab_pin.sym} 0 60 0 0 {name=l1b lab=BA}
+N 120 -60 120 -30 {lab=INB}
+N 120 30 120 60 {lab=BB}
 C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=CCB model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 120 -60 0 0 {name=l2t lab=BB}
-C {lab_pin.sym} 120 60 0 0 {name=l2b lab=INB}
-C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RBA0 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 -60 0 0 {name=l2t lab=INB}
+C {lab_pin.sym} 120 60 0 0 {name=l2b lab=BB}
+C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RBA0 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -30 0 0 {name=l3t lab=VB}
 C {lab_pin.sym} 240 30 0 0 {name=l3b lab=NBA0}
-C {sg13g2_pr/rppd.sym} 240 100 0 0 {name=RBA1 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 100 0 0 {name=RBA1 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 70 0 0 {name=l4t lab=NBA0}
 C {lab_pin.sym} 240 130 0 0 {name=l4b lab=NBA1}
-C {sg13g2_pr/rppd.sym} 240 200 0 0 {name=RBA2 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 200 0 0 {name=RBA2 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 170 0 0 {name=l4ct lab=NBA1}
 C {lab_pin.sym} 240 230 0 0 {name=l4cb lab=NBA2}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RBA3 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RBA3 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l4dt lab=NBA2}
 C {lab_pin.sym} 240 330 0 0 {name=l4db lab=BA}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=RBB0 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=RBB0 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -30 0 0 {name=l5t lab=VB}
 C {lab_pin.sym} 360 30 0 0 {name=l5b lab=NBB0}
-C {sg13g2_pr/rppd.sym} 360 100 0 0 {name=RBB1 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 100 0 0 {name=RBB1 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 70 0 0 {name=l6t lab=NBB0}
 C {lab_pin.sym} 360 130 0 0 {name=l6b lab=NBB1}
-C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RBB2 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RBB2 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 170 0 0 {name=l6ct lab=NBB1}
 C {lab_pin.sym} 360 230 0 0 {name=l6cb lab=NBB2}
-C {sg13g2_pr/rppd.sym} 360 300 0 0 {name=RBB3 w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 300 0 0 {name=RBB3 w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 270 0 0 {name=l6dt lab=NBB2}
 C {lab_pin.sym} 360 330 0 0 {name=l6db lab=BB}
-C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RBD[3:0] w=0.5e-6 l=5.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RBD[3:0] w=0.5e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l7t lab=GND}
 C {lab_pin.sym} 480 30 0 0 {name=l7b lab=GND}
 N 20 240 20 270 {lab=OUTA}

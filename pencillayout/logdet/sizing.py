@@ -689,8 +689,8 @@ BIAS_CORE_BRANCHES = 2
 
 # Five plain neutralised stages, 450 uA and 550 ohm at 27 C, three junction
 # units a side (hbt_pair_cn_x1), coupled by 0.2 pF into 16 kohm
-CHOSEN = Design(name="plain", tail_a=450e-6, load_ohm=550.0, units=3, c_couple_f=0.2e-12,
-                r_bias_ohm=16e3)
+PLAIN = Design(name="plain", tail_a=450e-6, load_ohm=550.0, units=3, c_couple_f=0.2e-12,
+               r_bias_ohm=16e3)
 
 # The bias resistor is chosen for a coupling corner 10% below the limit, so
 # that the model's few percent against ngspice and the drawn resistor's own
@@ -984,14 +984,36 @@ def gain_sensitivity(design, centre_dbm, change_db=0.5, table=None):
     return found
 
 
+# The extracted logdet_stage (signoff extract signoff/logdet.toml logdet_stage
+# and hbt_pair_nx3, mean of the two sides): the pair's own wiring from
+# hbt_pair_nx3, the loads and the collector routing to the output pad as the
+# rest of the collector's capacitance to ground and to the tail node, the
+# coupling capacitor's bottom plate by Magic's figure for cap_pair_200f
+# (2.871 fF) less the plate that the area and edge terms give, its top plate
+# as the whole capacitance of the input net to ground, the base routing as
+# the rest of the base's capacitance to ground, the tail node and VB, and the
+# tap's input wiring from the extracted logdet_tap
+DRAWN_PARASITICS = Parasitics(pair_collector_f=1.635e-15, pair_collectors_f=0.628e-15,
+                              pair_neutralising_f=0.51e-15, pair_miller_f=0.021e-15,
+                              pair_base_f=1.594e-15, pair_bases_f=0.002e-15,
+                              load_wiring_f=1.96e-15, tap_wiring_f=2.33e-15, next_input_wiring_f=0.0,
+                              base_wiring_f=2.19e-15, bottom_lead_f=0.325e-15, top_lead_f=1.93e-15)
+
 # The chosen stage with no layout capacitance at all, the best that the
 # architecture can do
-BARE = replace(CHOSEN, name="bare", parasitics=Parasitics(**{item.name: 0.0 for item in fields(Parasitics)}))
-DESIGNS = {"plain": CHOSEN, "bare": BARE}
+BARE = replace(PLAIN, name="bare", parasitics=Parasitics(**{item.name: 0.0 for item in fields(Parasitics)}))
+
+# The stage as drawn in logdet_stage: one junction unit of three emitters a
+# side (hbt_pair_nx3), with the capacitance of the extracted cell by node
+DRAWN = replace(PLAIN, name="drawn", unit_nx=3, parasitics=DRAWN_PARASITICS)
+
+# The layout reads the sizing table of this design
+CHOSEN = DRAWN
+DESIGNS = {"plain": PLAIN, "bare": BARE, "drawn": DRAWN}
 
 # Centre of the simulated typical 1 GHz range of each design, on which the
 # shift levels are centred (python3 -m pencillayout.logdet.sizing --range)
-SHIFT_CENTRE_DBM = {"plain": -32.0, "bare": -32.0}
+SHIFT_CENTRE_DBM = {"plain": -32.0, "bare": -32.0, "drawn": -32.0}
 
 # Chain transient shifts at 1 and 6 GHz by case
 # (python3 -m pencillayout.logdet.sizing --transients)

@@ -1,5 +1,6 @@
 """Detector limiting stage"""
 
+import os
 from dataclasses import dataclass
 
 from pencillayout import compose, draw, tech
@@ -21,24 +22,80 @@ ROUTE_ROOM = 2400
 BASE_ROOM = 2000
 
 
+TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing_table.txt")
+
+# Drawn choices that the sizing table leaves to the cell: the tail mirror of
+# ratio 8 in 8 um by 2 um fingers, whose reference sits at a quarter of a pair
+# side's current, and the replica's emitter resistor that takes up the VT ln 4
+# that this leaves (IREF times it is VT ln 8 times its ratio to the PTAT
+# core's resistor, both rppd)
+TAIL_RATIO = 8
+TAIL_WIDTH = 8000
+TAIL_LENGTH = 2000
+DEGENERATION_WIDTH = 1000
+DEGENERATION_LENGTH = 2200
+# rppd head resistance per um of width, from the kit's model card
+RPPD_HEAD_OHM_UM = 35.0
+BIAS_STRIPS = 4
+
+
 @dataclass(frozen=True)
 class Sizes:
-    """Drawn sizes of the stage, in nm."""
+    """Drawn sizes of the stage, in nm, and the coupling capacitor's orientation."""
 
-    unit_emitters: int = 3
-    cap_side: int = 11490
-    bias_width: int = 500
-    bias_length: int = 5900
-    load_width: int = 1000
-    load_length: int = 1870
-    degeneration_width: int = 1000
-    degeneration_length: int = 2200
-    tail_ratio: int = 8
-    tail_width: int = 8000
-    tail_length: int = 2000
+    unit_emitters: int
+    cap_side: int
+    bottom_plate_on: str
+    bias_width: int
+    bias_length: int
+    load_width: int
+    load_length: int
 
 
-def logdet_stage(layout, name, sizes=Sizes()):
+def read_table(path=TABLE):
+    """The sizing table's name = value lines."""
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, equals, value = line.partition(" = ")
+            if not equals or not name or not value:
+                raise ValueError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+            found[name] = value
+    return found
+
+
+def sizes_from_table(path=TABLE):
+    """The stage's drawn sizes from the sizing table."""
+    table = read_table(path)
+    try:
+        units = int(table["neutralising_units"])
+        unit_nx = int(table["neutralising_unit_nx"])
+        side = round(float(table["coupling_cmim_side_um"]) * 1000)
+        bottom = table["coupling_bottom_plate_on"]
+        bias_ohm = float(table["bias_kohm"]) * 1000
+        bias_width = int(table["bias_rppd_w_nm"])
+        bias_single = int(table["bias_rppd_l_nm"])
+        load_width = int(table["stage_load_rppd_w_nm"])
+        load_length = int(table["stage_load_rppd_l_nm"])
+    except KeyError as missing:
+        raise ValueError(f"{path} has no {missing.args[0]}") from None
+    if units != unit_nx:
+        raise ValueError(f"the stage pair draws one junction unit a side, but {path} asks for "
+                         f"{units // unit_nx} devices of {unit_nx} emitters")
+    if bottom not in ("base", "input"):
+        raise ValueError(f"coupling_bottom_plate_on must be base or input, got {bottom!r}")
+
+    # the table's single bias strip, split into four strips of a quarter of the resistance each
+    heads = 2 * RPPD_HEAD_OHM_UM / (bias_width / 1000)
+    share = (bias_ohm / BIAS_STRIPS - heads) / (bias_ohm - heads)
+    bias_length = int(round(bias_single * share / 10)) * 10
+    return Sizes(units, side, bottom, bias_width, bias_length, load_width, load_length)
+
+
+def logdet_stage(layout, name, sizes=None):
     """One limiting stage of the detector, built of primitives.
 
     Ports: INA and INB (the coupling capacitors' inputs, at the bottom
@@ -46,20 +103,23 @@ def logdet_stage(layout, name, sizes=Sizes()):
     INA and INB so that stages stack), VB (base bias), IREF (tail reference
     current in), VCC and GND.
     """
+    sizes = sizes or sizes_from_table()
     cell = layout.create_cell(name)
 
     # build the primitives
     pair = hbt_pair_nx(layout, f"{name}_pair", sizes.unit_emitters, replica=True)
     caps = cap_pair(layout, f"{name}_caps", sizes.cap_side, sizes.cap_side)
-    bias = res_array(layout, f"{name}_bias", 4, sizes.bias_width, sizes.bias_length)
+    bias = res_array(layout, f"{name}_bias", BIAS_STRIPS, sizes.bias_width, sizes.bias_length)
     loads = res_array(layout, f"{name}_loads", 2, sizes.load_width, sizes.load_length)
-    degeneration = res_array(layout, f"{name}_degen", 2, sizes.degeneration_width,
-                             sizes.degeneration_length)
-    tail = mos_mirror(layout, f"{name}_tail", "n", sizes.tail_ratio, units=1,
-                      width=sizes.tail_width, length=sizes.tail_length, diode=False)
+    degeneration = res_array(layout, f"{name}_degen", 2, DEGENERATION_WIDTH, DEGENERATION_LENGTH)
+    tail = mos_mirror(layout, f"{name}_tail", "n", TAIL_RATIO, units=1, width=TAIL_WIDTH,
+                      length=TAIL_LENGTH, diode=False)
 
-    # coupling capacitors at the bottom, centred on x = 0
-    placed_caps = compose.place(cell, caps, centre_x=0, bottom=0)
+    # coupling capacitors at the bottom, centred on x = 0; the pair primitive
+    # brings the top plates out north, so it is flipped to put the bottom
+    # plates on the bases
+    flip = sizes.bottom_plate_on == "base"
+    placed_caps = compose.place(cell, caps, mirror=flip, centre_x=0, bottom=0)
     caps_box = placed_caps.bbox()
 
     # the pair straight above, centred between A and B
@@ -89,17 +149,19 @@ def logdet_stage(layout, name, sizes=Sizes()):
 
     placed = {"pair": placed_pair, "caps": placed_caps, "bias_a": placed_bias_a, "bias_b": placed_bias_b,
               "loads": placed_loads, "tail": placed_tail, "degen": placed_degen}
-    _route(cell, placed)
+    plates = {"base": ("BA", "BB") if flip else ("TA", "TB"),
+              "input": ("TA", "TB") if flip else ("BA", "BB")}
+    _route(cell, placed, plates)
     return cell
 
 
-def _route(cell, placed):
+def _route(cell, placed, plates):
     pair, caps, loads = placed["pair"], placed["caps"], placed["loads"]
     bias_a, bias_b, tail, degen = placed["bias_a"], placed["bias_b"], placed["tail"], placed["degen"]
     pair_box, caps_box = pair.bbox(), caps.bbox()
 
-    # coupling capacitors' top plates straight up to the junction units' base strips
-    for plate, base in (("TA", "BA"), ("TB", "BB")):
+    # the coupling capacitors' base plates straight up to the junction units' base strips
+    for plate, base in zip(plates["base"], ("BA", "BB")):
         x, y, _ = caps.port(plate)
         base_y = pair.port(base)[1]
         wire(cell, "Metal2", [(x, y), (x, base_y)], flush=True)
@@ -107,7 +169,6 @@ def _route(cell, placed):
 
     # each bias array is one resistor of four strips in series, VB at B1 and the base at A1, A1
     # nearest the centre; the base end goes straight up and across to the unit's base strip
-    unit_reach = {"BA": pair.bbox().left, "BB": pair.bbox().right}
     for array, base in ((bias_a, "BA"), (bias_b, "BB")):
         a2, b2 = array.port("A2"), array.port("B2")
         wire(cell, "Metal2", [(a2[0], a2[1]), (b2[0], b2[1])])
@@ -115,15 +176,15 @@ def _route(cell, placed):
         via(cell, b2[0], b2[1], "Metal1", "Metal2")
         a1 = array.port("A1")
         base_y = pair.port(base)[1]
-        end_x = caps.port("TA" if base == "BA" else "TB")[0]
+        end_x = caps.port(plates["base"][0 if base == "BA" else 1])[0]
         end_x = end_x - UNIT_STRIP_REACH if base == "BA" else end_x + UNIT_STRIP_REACH
         turn_y = caps_box.top + GAP
         via(cell, a1[0], a1[1], "Metal1", "Metal2")
         wire(cell, "Metal2", [(a1[0], a1[1]), (a1[0], turn_y), (end_x, turn_y), (end_x, base_y)], flush=True)
         _strip_via(cell, end_x, base_y, PAD_ON_STRIP)
 
-    # ports at the bottom: the capacitors' other plates
-    for plate, port in (("BA", "INA"), ("BB", "INB")):
+    # ports at the bottom: the capacitors' input plates
+    for plate, port in zip(plates["input"], ("INA", "INB")):
         x, y, _ = caps.port(plate)
         draw.label(cell, "Metal2", port, x, y)
 
@@ -132,8 +193,8 @@ def _route(cell, placed):
     load_a, load_b = loads.port("A1"), loads.port("B1")
     # the outputs stand where the next stage's inputs land, with its capacitors just clear of the loads
     top = loads.bbox().top + GAP
-    out_x = {"A": caps.port("BA")[0], "B": caps.port("BB")[0]}
-    out_y = top + caps.port("BA")[1] - caps_box.bottom
+    out_x = {"A": caps.port(plates["input"][0])[0], "B": caps.port(plates["input"][1])[0]}
+    out_y = top + caps.port(plates["input"][0])[1] - caps_box.bottom
     junction_y = pair_box.top + 1000
     for side, track_y, exit_x, load in (("A", ca[1], -2000, load_a), ("B", cb[1], 2000, load_b)):
         via(cell, exit_x, track_y, "Metal2", "Metal3")
