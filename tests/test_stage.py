@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from pencillayout import compose
-from pencillayout.logdet import spice
+from pencillayout.logdet import spice, stage
 from test_hbt_pair import count_npn
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -157,3 +157,51 @@ def test_gain_and_droop_against_a_transient(bench_figures):
     assert at_1ghz == pytest.approx(bench_figures["gain_1ghz_db"], abs=0.1)
     assert at_1ghz - at_6ghz == pytest.approx(bench_figures["droop_6ghz_db"], abs=0.1)
     assert math.isfinite(at_6ghz)
+
+
+def test_sizes_from_the_committed_table():
+    sizes = stage.sizes_from_table()
+    print(sizes)
+    assert sizes.unit_emitters == 3 and sizes.cap_side == 11490 and sizes.bottom_plate_on == "base"
+    assert (sizes.load_width, sizes.load_length) == (1000, 1870)
+
+
+def test_bias_split_into_four_strips_by_hand():
+    # 16 kohm as one 0.5 x 31.23 um strip has 140 ohm of heads; four strips of
+    # 4 kohm each keep their own 140 ohm, so each body is 3860 of the 15860 ohm
+    sizes = stage.sizes_from_table()
+    hand = 31230 * (4000 - 140) / (16000 - 140)
+    print(f"bias strip {sizes.bias_length} nm, by hand {hand:.0f} nm")
+    assert sizes.bias_length == pytest.approx(hand, abs=10)
+
+
+def table_with(tmp_path, changes=None, drop=None, extra_line=None):
+    lines = open(stage.TABLE).read().splitlines()
+    out = []
+    for line in lines:
+        name = line.partition(" = ")[0]
+        if name == drop:
+            continue
+        if changes and name in changes:
+            line = f"{name} = {changes[name]}"
+        out.append(line)
+    if extra_line:
+        out.append(extra_line)
+    path = tmp_path / "sizing_table.txt"
+    path.write_text("\n".join(out) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("missing", "has no coupling_cmim_side_um"),
+    ("garbled", "not a 'name = value' line"),
+    ("two devices", "one junction unit a side"),
+    ("plate", "must be base or input"),
+])
+def test_a_bad_table_is_refused(tmp_path, kind, message):
+    path = {"missing": lambda: table_with(tmp_path, drop="coupling_cmim_side_um"),
+            "garbled": lambda: table_with(tmp_path, extra_line="stage_tail_ua 450"),
+            "two devices": lambda: table_with(tmp_path, changes={"neutralising_unit_nx": "1"}),
+            "plate": lambda: table_with(tmp_path, changes={"coupling_bottom_plate_on": "collector"})}[kind]()
+    with pytest.raises(ValueError, match=message):
+        stage.sizes_from_table(path)
