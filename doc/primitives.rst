@@ -206,6 +206,73 @@ now sits at zero bias too rather than at 0.25 mA a side.
 .. image:: images/hbt_pair_cn_x1.png
    :width: 100%
 
+Stage pair
+----------
+
+``hbt_pair_nx(layout, name, unit_emitters=3, replica=True)`` is the
+neutralised pair drawn for the detector's limiting stage, with the least
+capacitance on its collectors and bases. Each junction capacitor is a single
+npn13G2 of ``unit_emitters`` emitters with base and emitter tied, because its
+cbco, cjc and cjep scale with the emitters while its collector-substrate
+junction grows only as Nx^0.8. The order is ``R KB A B KA D``: each unit
+stands beside the device whose base it shares, so the two bases are short
+Metal1 straps, and collector A runs on one Metal2 track from A to KA and
+collector B on a second track, 1 um higher, from KB to B. R is a replica of
+one side with its own ports for a tail mirror, and without it a dummy takes
+its place. The ports are CA, BA, CB, BB, E, CR, BR, ER and SUB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``unit_emitters``
+     - 1 to 6
+   * - ``replica``
+     - True or False
+
+Against ``hbt_pair_cn_x1``, whose tracks run side by side over ten devices,
+the extracted ``hbt_pair_nx3`` has 1.18 fF from collector A to the substrate
+(2.77 fF) and 0.41 fF between the collectors (2.28 fF), and 1.41 fF from base
+A to the substrate (3.30 fF) and none to speak of between the bases
+(2.60 fF), by ``signoff extract`` on commit 7134c0d.
+
+The kit gives each npn13G2 its 10% area sigma whatever its emitters, so one
+unit of three emitters matches worse than three single units. The rows of
+``hbt_pair_nx3`` from the ``nx_cap`` bench, whose deck is that of ``cn_cap``
+with the replica's terminals held too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``nx3_side_a``
+     - 5.0 to 7.5 fF
+     - 6.100
+     - 6.481
+     - 5.706
+   * - ``nx3_side_b``
+     - 5.0 to 7.5 fF
+     - 6.093
+     - 6.474
+     - 5.699
+   * - ``nx3_difference``, mean +- 3 sigma of 20 samples
+     - +-3.5 fF
+     -
+     - -2.43 to 2.25
+     -
+
+The side rows are from ``signoff sim signoff/primitives.toml nx_cap`` on
+commit b7a58a7, the difference from its 20 samples at slow. 200 samples (seed
+6101) gave 3 sigma of 2.35 to 2.45 fF at the three corners, against
+0.1 x 5.59 x sqrt(2) = 0.79 fF of sigma by hand. The schematic reads
+5.5876 fF a side, three times the 1.8625 fF of one emitter at zero bias
+(``tests/test_hbt_pair_nx.py``).
+
 Rectifier triplet
 -----------------
 
@@ -322,7 +389,8 @@ Resistor arrays
 
 ``res_array(layout, name, units, width=1000, length=5000)`` draws rppd strips
 in one row, split into two resistors A and B in ABBA order, each the series
-chain of its ``units`` / 2 strips. Metal3 tracks past the heads chain the
+chain of its ``units`` / 2 strips. With two units A and B are one strip each,
+side by side, with A1 and B1 at the bottom heads and A2 and B2 at the top. Metal3 tracks past the heads chain the
 strips, and a dummy strip at each end has both heads on the ring. The ports
 are A1, A2, B1, B2 and SUB. A 1 x 5 um strip is 1362 ohm by the kit's sheet
 and head resistance, so ``res_array_x8`` gives two 5.45 kohm resistors.
@@ -333,11 +401,16 @@ and head resistance, so ``res_array_x8`` gives two 5.45 kohm resistors.
    * - parameter
      - range
    * - ``units``
-     - 4 to 32, a multiple of 4
+     - 2, or 4 to 32 in multiples of 4
    * - ``width``
      - 500 to 5000 nm, a multiple of 10 nm
    * - ``length``
      - 1000 to 50000 nm, a multiple of 10 nm
+
+``res_array_x2`` (one 1 x 5 um strip each) has the row ``res_ratio_x2``,
++-5%: 200 samples at each corner gave a sigma of 1.04% to 1.12% (seed 6101
+and the default seed), and the 20 samples of ``signoff sim`` on commit b7a58a7
+read -3.48 to 4.25% as mean +- 3 sigma. The stage's loads are such a pair.
 
 .. image:: images/res_array_x8.png
    :width: 80%
@@ -957,6 +1030,12 @@ capacitance of those collectors now lies on SUB.
    * - ``hbt_pair_cn_x1``, ``_x2``, ``_x4``
      - 730.41, 1285.81, 1967.76
      - 21.42, 45.51, 82.25
+   * - ``hbt_pair_nx2``, ``_nx3``, ``_nx4`` (commit b7a58a7)
+     - 447.35, 484.32, 521.28
+     - 8.72, 9.79, 10.86
+   * - ``res_array_x2`` (commit b7a58a7)
+     - 93.55
+     - 4.45
    * - ``res_array_x4``, ``_x8``, ``_x16``
      - 150.23, 279.39, 480.03
      - 8.38, 16.14, 31.63
