@@ -561,15 +561,199 @@ study test files took 234 s in all (against about ten minutes before).
    * - windows of one design (``--windows``)
      - about 5 minutes, no ngspice
 
+The stage cell as drawn
+-----------------------
+
+``logdet_stage`` is the limiting stage drawn as a cell of primitives
+(``pencillayout/logdet/stage.py``), with the sizes that it reads from the
+sizing table of the design ``drawn`` (``sizing.DRAWN``, which the table now
+carries). It holds the coupling capacitors (``cap_pair``, 0.2 pF, bottom
+plates on the bases), a base bias resistor a side (``res_array`` of four
+0.5 x 7.6 um strips in series, 16 kohm), the stage pair ``hbt_pair_nx`` with
+one junction unit of three emitters a side and a replica of one side, the
+loads (``res_array`` of two single 1 x 1.87 um strips, 550 ohm), and a tail
+mirror of ratio 8 (``mos_mirror`` with a split gate, 8 um by 2 um fingers).
+The replica's base sits at VB, its collector takes the reference current and
+drives the gates, and its emitter feeds the reference drain through a
+1 x 2.2 um rppd strip, which takes up the VT ln 4 that the replica at a
+quarter of a side's current would otherwise leave between the reference
+drain and the tail. The outputs stand straight above the inputs, so that
+stages stack, each turned over against the one below, because the tail
+column stands taller than the signal path.
+
+.. list-table:: Ports of logdet_stage
+   :header-rows: 1
+
+   * - port
+     - function
+   * - INA, INB
+     - inputs: the coupling capacitors' top plates, at the bottom edge
+   * - OUTA, OUTB
+     - the collectors, on Metal2 pads straight above INA and INB
+   * - VB
+     - base bias, into both bias resistors and the replica's base
+   * - IREF
+     - reference current, one eighth of the tail, into the replica's collector and the gates
+   * - VCC
+     - supply of the loads
+   * - GND
+     - the tail mirror's sources and every ring
+
+The cell is 3,803 um2 and clean in DRC, LVS and extraction
+(``signoff run signoff/logdet.toml``, commit b7a58a7). Its capacitance by
+part, one side, in fF, from ``signoff extract signoff/logdet.toml
+logdet_stage`` and ``signoff extract signoff/primitives.toml hbt_pair_nx3``
+on that commit, with the tap's input from ``logdet_tap`` on the same commit:
+
+.. list-table:: Layout capacitance of one side of the drawn stage
+   :header-rows: 1
+
+   * - part
+     - node
+     - drawn stage
+     - old estimate
+   * - pair, collector to ground and the tail node
+     - collector
+     - 1.64
+     - 2.98
+   * - pair and its routing, collector to collector
+     - both collectors
+     - 0.63
+     - 2.28
+   * - pair, collector to the opposite base (beside the units)
+     - across
+     - 0.51
+     - 0.71
+   * - loads, collector exit and route to the output pad
+     - collector
+     - 1.96
+     - 1.0
+   * - tap's input wiring
+     - collector
+     - 2.33
+     - 0.5
+   * - next stage's input: top plate, its lead and pad
+     - collector
+     - 1.93
+     - 0.40
+   * - pair, base to ground and the tail node
+     - base
+     - 1.59
+     - 3.89
+   * - pair, base to base
+     - both bases
+     - 0.00
+     - 2.60
+   * - bottom plate and its lead
+     - base
+     - 2.87
+     - 2.85
+   * - base routing: plate to base, bias resistor, VB line
+     - base
+     - 2.19
+     - 0.5
+
+The pair itself now carries far less than ``hbt_pair_cn_x1`` did, but the
+rest of the cell and the tap carry more than the old estimates, and the
+sizing model counts 9.1 fF on each collector in differential mode against a
+window of 2.5 to 3.5 fF. Magic also gives the top plate 1.9 fF to substrate,
+though the Metal5 plate shields most of it (guide to the primitives,
+"Coupling capacitor pairs"); that figure is what the benches simulate.
+
+Rows on the extracted cell, from ``signoff sim signoff/logdet.toml stage``
+on commit b7a58a7 (the stage loaded by a second extracted stage and the
+extracted taps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail less 8 x IREF, -40 / 27 / 85 C
+     - gain at 1 GHz
+     - droop to 6 GHz
+   * - tt
+     - -0.03 / 0.03 / 0.01%
+     - 10.20 / 10.12 / 10.01 dB
+     - 1.63 / 1.67 / 1.72 dB
+   * - slow
+     - -0.12 / -0.09 / -0.25%
+     - 9.89 / 9.83 / 9.72 dB
+     - 2.14 / 2.19 / 2.25 dB
+   * - fast
+     - 0.22 / 0.25 / 0.26%
+     - 10.58 / 10.46 / 10.32 dB
+     - 1.21 / 1.25 / 1.29 dB
+
+The tail and gain rows are met (the gain row by 0.02 dB at slow and 85 C),
+and the droop row misses its window of -0.06 to +0.50 dB everywhere. The
+model gives the drawn design a droop of 1.27 dB at tt and 27 C, against
+1.67 dB on the extracted cells. Tests compare the bench's tail with the tail
+device's own current on the schematic (within 0.04 points) and its gain and
+droop with a transient (within 0.02 dB).
+
+Attempts on the droop
+~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is the droop from 1 to 6 GHz at tt and 27 C, slow and
+-40 C, and fast and 85 C, from runs of ``benches/stage.sp`` by ngspice through
+the study's runner on extracted netlists, edited by hand where the attempt
+says so. Where a row says "schematic tap", the study netlist's tap (ideal
+50 kohm and 1 pF common-mode network) stood in for ``logdet_tap``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - droop, tt / slow / fast
+     - result
+   * - first drawing: 0.2 pF, top plates on the bases, 12.7 kohm, schematic tap
+     - 0.97 / 1.37 / 0.66 dB
+     - out; 0.09 dB for each fF added to any chain node
+   * - the same with the first extracted tap (2.7 fF a side and its 50 kohm strips)
+     - 1.62 / 2.09 / 1.24 dB
+     - out; the tap's resistor strips and wiring cost 0.65 dB
+   * - 0.1 pF into 34.5 kohm, shorter bias wiring, schematic tap
+     - 1.07 / 1.49 / 0.75 dB
+     - out; less plate, but less of the next stage's negative capacitance reaches back
+   * - junction units of four and of five emitters (first drawing, schematic tap)
+     - 0.69 / 1.16 / 0.37 and 0.41 / 1.01 / 0.04 dB
+     - out; the spread over the corners grows with the units
+   * - 0.4 pF with units of five, 0.9 pF with units of six (plates added by estimate)
+     - 0.55 / 1.12 / 0.20 and 0.58 / 1.27 / 0.14 dB
+     - out
+   * - loads of 440 ohm with 25% more tail, units of four
+     - 0.43 / 0.72 / 0.25 dB (0.81 at slow, 85 C)
+     - out, and 0.75 mA more at the fast corner and 85 C
+   * - the second tap (2.33 fF a side)
+     - 1.59 / 2.06 / 1.21 dB
+     - out
+   * - the table's design as drawn now: bottom plates on the bases, 16 kohm
+     - 1.67 / 2.14 / 1.29 dB
+     - out; the committed cell
+   * - RC emitter degeneration (50 ohm, 0.2 to 0.3 pF, loads raised for the gain)
+     - 1.22 to 1.75 dB at tt
+     - worse
+   * - emitter followers of 50 uA (PTAT) between the collectors and the next stage, units of five, taps on the collectors
+     - 0.19 / 0.41 / 0.10 dB; -0.04 to +0.50 dB over all 13 cases
+     - inside the window with ideal sinks and no wiring on the follower outputs
+
+The followers were kit npn13G2 devices with ideal PTAT sinks and no layout
+of their own. Each fF on a follower output adds 0.05 dB at tt and 0.10 dB at
+slow and 85 C, so 2 fF (less than a sink's drain and a short wire) already
+takes slow and 85 C to 0.69 dB. Ten followers of 50 uA also add 0.66 mA at
+the fast corner and 85 C to the 4.40 mA of the supply budget above, past the
+5 mA row, unless other branches shrink. The buffered stage is therefore not
+chosen on these runs, and no stage holds the droop row yet.
+
 Not done
 --------
 
-* The wiring, plate lead and abutment figures are estimates until the stage
-  cell is extracted. The windows hold only for the bare design's transient
-  differences, checked at two cases.
+* The windows hold only for the bare design's transient differences, checked
+  at two cases.
 * No transient of a buffered or six-stage chain was run, and the buffered
   comparison of the old study was not repeated with the new capacitance.
 * The 0.2 pF common-mode capacitor was tried only at the typical corner.
 * The references, the fold and the summing mirror are budgets. Ideal sources
-  stood in for them in every simulation, and no bench of the stage cell's
-  droop row exists yet.
+  stood in for them in every simulation.
+* The buffered stage was tried only with ideal sinks and no follower layout,
+  and its noise and chain transient were not run.
