@@ -7,7 +7,12 @@ The limiting chain is five plain neutralised stages. Each stage is an
 cap_cmim coupling capacitor into a 16 kohm rppd base bias resistor. Six
 rectifier taps of 60 uA (reference device of four units) sum into 5 kohm.
 
-With the capacitance that the present layout puts on every node, this chain
+The drawn stage, ``logdet_stage``, uses the stage pair ``hbt_pair_nx3``
+instead, with one junction unit of three emitters a side, and its extracted
+droop from 1 to 6 GHz is 1.2 to 2.2 dB against a window of -0.06 to +0.50 dB
+("The stage cell as drawn", below).
+
+With the capacitance that the layout puts on every node, this chain
 does not meet the intercept shift row. The chain transients give shifts of
 +4.7 to +9.2 dB against the 2 dB limit. The same chain with no layout
 capacitance at all gives -2.1 to -0.2 dB, and it keeps 0.5 dB of margin
