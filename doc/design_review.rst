@@ -40,7 +40,7 @@ test you must add with it.
      - The VOUT budget of 1.0 V above a 0.15 V floor left out the standing currents that the plan itself puts on the summing node. These are a pure PTAT intercept compensation (174 mV at 27 C and 207 mV at 85 C), the zero-signal share of the rectifiers and the noise pedestal. At the slow corner and 1.35 V the top of the curve reached 1.24 V to 1.36 V against a ceiling near 1.15 V, and the range fell to about 35 dB.
      - The compensation current is PTAT less zero-TC, equal at 27 C, so it adds nothing to VOUT at 27 C. A mirrored copy subtracts the zero-signal share of the rectifiers. The sizing code carries floor, top and ceiling at 1.35 V.
      - The sizing model carries floor, top and ceiling at 1.35 V (in CI with the model's tests). Planned: ``range_1ghz`` at the slow corner, ``vout_floor_v`` and ``vout_top_v`` from the conformance bench, and the fast and hot crossing at 1.35 V.
-     - ``logdet:*``, ``unbuilt:study:crossings``
+     - ``logdet:spec:range_1ghz``, ``unbuilt:study:crossings``
    * - DR-4
      - high
      - The PTAT core was the only reference. After a trim at 27 C, a PTAT tap current moves the slope by -22% at -40 C and by 19% at 85 C, and a VBE/R current moves it by about 7% each way. The row allows 3%.
@@ -58,7 +58,7 @@ test you must add with it.
      - Every bench started from ``.op``, which lands on the working point even without a start-up branch. A bare core held at zero current at the slow corner and -40 C stayed off for about 53 us, so a dead start-up branch would have passed every bench.
      - A startup bench holds the core at zero current with ``.ic``, ramps VCC and caps the time step. Two locked rows were added (``startup_time`` at most 5 us and ``startup_branch`` at most 1%), with a planted fault that leaves out the start-up branch.
      - Planned. ``startup_time`` and ``startup_branch`` at every corner and temperature, and the ``startup_removed`` fault, which must fail ``startup_time``.
-     - ``logdet:*``, ``unbuilt:cell:logdet``, ``unbuilt:fault:startup_removed``
+     - ``logdet:spec:startup_time``, ``logdet:spec:startup_branch``, ``unbuilt:cell:logdet``, ``unbuilt:fault:startup_removed``
    * - DR-7
      - medium
      - The range was defined by a minimax line, which tilts to take in a compressed point at each end. On the three-stage 9.7 dB numpy model curve a minimax line credits 38 dB (the review gave 40 dB, and the project's fit finds 38) where the least-squares line, which gives the reported slope, allows 36 dB. Its slope was 3.6% to 5.4% off.
@@ -88,8 +88,9 @@ row until the part that settles it is built.
 * The area of the dummy rings around the capacitor banks, which counts
   against the 60,000 um2 area row. The banks are built (``cap_bank_x8`` takes
   3,760 um2 with its dummy ring), and the study sizes the coupling capacitors
-  far below a bank (review of the detector cells change, R3-1). Tracked by
-  ``logdet:*``, which holds the area row.
+  far below a bank (review of the detector cells change, R3-1): the drawn
+  stage takes a pair of 0.2 pF capacitors without dummies, 628 um2 with its
+  ring. Tracked by ``logdet:spec:area``.
 
 Cases from the second reading
 -----------------------------
@@ -194,14 +195,14 @@ models and Magic's extraction rules and found four faults. No limit was eased.
      - high
      - The study's 2 pF coupling capacitor needs 1,333 um2 of cap_cmim, whose Metal5 plate carries about 13.5 fF to substrate (7.1 aF/um2 and 27.5 aF/um). At 6 GHz the capacitor is 13 ohm against the 550 ohm load, so both plates sit on the driving collector, whose window of 4.25 to 6.0 fF the extracted pair already fills. The shift moves by +4.5 to +6.5 dB. The kit's cap_cmim model has no substrate term, so the study never saw it.
      - Coupling capacitors are sized only for the coupling corner (0.2 to 0.3 pF, about 3 fF of plate), the sizing model carries the plate capacitance and the whole collector budget, stage, tap and next input are placed against each other so that the wiring lies inside the extracted stage, and the study is run again before the stage is drawn. The buffered stage stays the fallback.
-     - Planned. The stage's droop row on the extracted stage loaded by extracted cells, and the chain bench of extracted cells at every corner and crossing.
-     - ``unbuilt:cell:logdet``
+     - Run in CI: the own row ``stage_droop`` of ``signoff/logdet.toml`` holds the droop of the extracted ``logdet_stage``, loaded by a second extracted stage and the extracted taps, within the study's window of -0.06 to +0.50 dB; it misses at every corner (1.21 to 2.25 dB) and stands in the pending list with its figure. The study records the capacitance of the drawn stage by part and every attempt on the droop. Outside CI: the chain of extracted cells (``signoff/chain_study.toml``).
+     - ``logdet:spec:stage_droop``
    * - R3-2
      - high
      - With the bases at 1.10 V the tail node sits at 0.23 V at the slow corner. A plain 1:1 sg13_lv_nmos mirror (20 um by 0.5 or 1 um) fed 318 uA delivers 274 to 283 uA, 11% to 14% low, and 409 uA against 450 uA at the typical corner. A 10% shortfall costs about 4 dB at the bottom of the range.
      - Each stage's tail mirror has its reference device held at the tail's VDS by a replica above it, and the base bias follows VBE.
-     - Planned. An own stage row holding the tail current within 2% of its reference at every corner.
-     - ``unbuilt:cell:logdet``
+     - Run in CI: the own row ``stage_tail`` holds the extracted stage's tail within 2% of eight times its reference at tt, slow and fast and at -40, 27 and 85 C (-0.25 to +0.26% on commit b7a58a7); the reference drain is held by a replica of one side, and a resistor in the replica's emitter takes up its lower current density. ``tests/test_stage.py`` compares the bench's tail with the tail device's own current.
+     - nothing left
    * - R3-3
      - medium
      - A seventh tap adds about 200 mV at the top of VOUT, 1.32 V against the 1.15 V ceiling at 1.35 V (1.18 V even from the compressed schematic top). Floor to ceiling holds about 53 dB at 20 mV/dB, so at most about 5 dB is gained, and its fixed 10 dB spacing against stages of 9.8 to 11.2 dB adds up to 0.6 dB of ripple.
@@ -242,14 +243,14 @@ direction and found four faults. No limit was eased.
      - high
      - Counting every branch that the plan asks for (a reference for each stage tail through its replica, 0.75 mA with mirrors of ratio 4, the replica fold at 0.12 mA, zero-TC tap tails at the fast sheet), the buffered detector draws about 5.2 mA at the fast corner and 85 C against the 5 mA row, and the plain one 4.5 mA.
      - Every branch is budgeted at the fast corner, 85 C and 1.65 V before a stage is chosen. Higher mirror ratios, one reference for the followers, or followers only where they load cut the overhead.
-     - Planned. ``supply_current`` at the fast corner and 85 C, and the sizing model's branch budget.
-     - ``logdet:*``, ``unbuilt:cell:logdet``
+     - Run in CI: the sizing table carries every branch at the fast corner, 85 C and 1.65 V (4.40 mA for the plain chain with tail references at one eighth and tap references at one quarter), checked by hand in ``tests/test_sizing.py``. The study adds 0.66 mA for 50 uA followers, past the row. Planned: ``supply_current`` on the detector.
+     - ``logdet:spec:supply_current``, ``unbuilt:cell:logdet``
    * - R4-2
      - high
      - A 50 uA follower has about 520 ohm of output resistance. With the AC-coupled tap and the coupling plates on its output (about 15 fF) it droops 0.37 to 0.59 dB a stage over the corners, each fF moves the shift by 0.17 to 0.25 dB, and at the slow corner and -40 C it slews at full swing (2.4 V/ns against 3.6 V/ns needed), losing another 0.6 to 1.0 dB of fundamental. Zero-TC follower tails would move the shift by about -0.9 and +0.8 dB at the extreme corners.
      - The follower's output capacitance is in the sizing model, the follower tails are PTAT, and the buffered chain is chosen only after a transient at every corner and crossing. The first lever is a lean plain stage.
-     - Planned. The stage's droop row on the extracted cells, and the chain of extracted cells at every corner and crossing.
-     - ``unbuilt:cell:logdet``
+     - Run once, outside CI: the study's attempt with 50 uA followers after the extracted stage came inside the droop window only with ideal sinks and no follower wiring, and each fF on a follower output adds 0.05 to 0.10 dB, so the buffered stage was not chosen. In CI: the ``stage_droop`` row on the plain stage.
+     - ``logdet:spec:stage_droop``
    * - R4-3
      - medium
      - The followers add about 0.7 dB of noise and their wider bandwidth about 1.1 dB, so the floor rises by about 2 dB, about half of what the range at the slow corner has left after noise.
@@ -261,4 +262,4 @@ direction and found four faults. No limit was eased.
      - The start-up time waits only for the stage tails, so a follower or tap tail that starts late passes.
      - The start-up time waits for the follower and tap tails too.
      - Planned. ``startup_time`` and the ``startup_removed`` fault.
-     - ``logdet:*``, ``unbuilt:fault:startup_removed``
+     - ``logdet:spec:startup_time``, ``unbuilt:fault:startup_removed``
