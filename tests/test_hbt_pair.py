@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 import schematic_bench
+from gds_reader import single_top
 from pencillayout.primitives import hbt_pair
 from pencillayout.primitives.hbt_array import FINGER_PITCH
 
@@ -105,15 +106,9 @@ def test_neutralising_capacitance_against_hand(schematic_run):
 
 def count_npn(path):
     """npn13G2 PCell instances anywhere under the one top cell of a GDS file."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(path)
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    _, top = single_top(path)
     count = 0
-    instances = tops[0].begin_instances_rec()
+    instances = top.begin_instances_rec()
     while not instances.at_end():
         if re.fullmatch(r"npn13G2(\$\d+)?", instances.inst_cell().name):
             count += 1

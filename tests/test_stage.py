@@ -9,6 +9,7 @@ import pytest
 
 from pencillayout import compose
 from pencillayout.logdet import spice, stage
+from gds_reader import single_top
 from test_hbt_pair import count_npn
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,10 +21,7 @@ PORTS = ["INA", "INB", "OUTA", "OUTB", "VB", "IREF", "VCC", "GND"]
 @pytest.fixture(scope="module")
 def built_layout():
     assert os.path.isfile(GDS), f"{GDS} is missing; run make layouts first"
-    layout = db.Layout()
-    layout.read(GDS)
-    assert len(layout.top_cells()) == 1
-    return layout
+    return single_top(GDS)[0]
 
 
 @pytest.fixture

@@ -15,6 +15,7 @@ from pencillayout.logdet import spice, tap
 from pencillayout.measure import netcap
 from pencillayout.primitives import hbt_rect
 from pencillayout.primitives.hbt_array import FINGER_PITCH
+from gds_reader import single_top
 from test_hbt_pair import count_npn
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,10 +31,7 @@ def thermal_voltage(celsius):
 @pytest.fixture(scope="module")
 def built_layout():
     assert os.path.isfile(GDS), f"{GDS} is missing; run make layouts first"
-    layout = db.Layout()
-    layout.read(GDS)
-    assert len(layout.top_cells()) == 1
-    return layout
+    return single_top(GDS)[0]
 
 
 @pytest.fixture

@@ -4,22 +4,18 @@ import hashlib
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from gds_reader import single_top
 
 
 def shapes(path):
     """Every shape and label under the one top cell of a GDS file, flattened and sorted."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(path)
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    layout, top = single_top(path)
     found = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        walk = tops[0].begin_shapes_rec(index)
+        walk = top.begin_shapes_rec(index)
         while not walk.at_end():
             shape = walk.shape()
             if shape.is_text():
