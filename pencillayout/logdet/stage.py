@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass
 
 from pencillayout import compose, draw, tech
-from pencillayout.compose import Placed, via, wire
+from pencillayout.compose import via, wire
 from pencillayout.primitives import guard_ring
 from pencillayout.primitives.cap_pair import cap_pair
 from pencillayout.primitives.hbt_pair_nx import hbt_pair_nx
@@ -14,13 +14,23 @@ from pencillayout.primitives.res_array import res_array
 # Space between the rings of neighbouring primitives
 GAP = 600
 WIRE = 300
-# Signal wires keep this far from wires of other nets
-CLEAR = 600
 # Height between the pair's ring and the loads' ring, for the collector wiring
 ROUTE_ROOM = 2400
 # Height between the capacitors' ring and the pair's ring, for the bias wiring
 BASE_ROOM = 2000
 
+# The bias reaches each junction unit's base strip this far outside the
+# coupling capacitor's plate lead, which lands on the same strip
+UNIT_STRIP_REACH = 2400
+
+# A via onto a device's 240 nm strip, as tall as the strip, so that it keeps
+# the metal space to the emitter pad next to it
+PAD_ON_STRIP = (400, 240)
+
+# Magic's extraction of a stage did not finish (over 10 minutes) while a
+# Metal1 edge ended inside a ring's band, across its contacts, so every
+# strap covers the whole band of each ring it meets.
+RING_BAND = guard_ring.RING_WIDTH
 
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing_table.txt")
 
@@ -99,9 +109,10 @@ def logdet_stage(layout, name, sizes=None):
     """One limiting stage of the detector, built of primitives.
 
     Ports: INA and INB (the coupling capacitors' inputs, at the bottom
-    edge), OUTA and OUTB (the collectors, at the top edge, straight above
-    INA and INB so that stages stack), VB (base bias), IREF (tail reference
-    current in), VCC and GND.
+    edge), OUTA and OUTB (the collectors, on Metal2 pads above the loads,
+    straight above INA and INB, so that the next stage, turned over, lands
+    its inputs on them), VB (base bias), IREF (tail reference current in),
+    VCC and GND.
     """
     sizes = sizes or sizes_from_table()
     cell = layout.create_cell(name)
@@ -115,8 +126,8 @@ def logdet_stage(layout, name, sizes=None):
     tail = mos_mirror(layout, f"{name}_tail", "n", TAIL_RATIO, units=1, width=TAIL_WIDTH,
                       length=TAIL_LENGTH, diode=False)
 
-    # coupling capacitors at the bottom, centred on x = 0; the pair primitive
-    # brings the top plates out north, so it is flipped to put the bottom
+    # coupling capacitors at the bottom, centred on x = 0; the capacitor pair
+    # brings its top plates out north, so it is flipped to put the bottom
     # plates on the bases
     flip = sizes.bottom_plate_on == "base"
     placed_caps = compose.place(cell, caps, mirror=flip, centre_x=0, bottom=0)
@@ -188,7 +199,7 @@ def _route(cell, placed, plates):
         x, y, _ = caps.port(plate)
         draw.label(cell, "Metal2", port, x, y)
 
-    # collectors: up from the pair's tracks to the loads, and out to the top edge
+    # collectors: up from the pair's tracks to the loads, and out to the output pads
     ca, cb = pair.port("CA"), pair.port("CB")
     load_a, load_b = loads.port("A1"), loads.port("B1")
     # the outputs stand where the next stage's inputs land, with its capacitors just clear of the loads
@@ -251,14 +262,6 @@ def _route(cell, placed, plates):
     draw.label(cell, "Metal2", "VCC", a2[0], vcc_y)
 
 
-# The bias reaches each junction unit's base strip this far outside the
-# coupling capacitor's plate lead, which lands on the same strip
-UNIT_STRIP_REACH = 2400
-
-# A via onto a device's 240 nm strip, as tall as the strip, so that it keeps
-# the metal space to the emitter pad next to it
-PAD_ON_STRIP = (400, 240)
-
 
 def _strip_via(cell, x, y, size):
     """Via1 onto a Metal1 strip, with pads of `size` (width, height) on both metals."""
@@ -268,11 +271,6 @@ def _strip_via(cell, x, y, size):
     cut = tech.VIA_SIZE // 2
     draw.box(cell, tech.VIA1, x - cut, y - cut, x + cut, y + cut)
 
-
-# Magic's extraction of a stage did not finish (over 10 minutes) while a
-# Metal1 edge ended inside a ring's band, across its contacts, so every
-# strap covers the whole band of each ring it meets.
-RING_BAND = guard_ring.RING_WIDTH
 
 
 def _strap(cell, first, second, along):
