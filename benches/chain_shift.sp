@@ -60,12 +60,12 @@ IT5 VCC IT5 1.5e-05
 * 50 ohm source and ideal 50 ohm termination. VAMP is the EMF's peak
 * and VFREQ the frequency in GHz.
 VAMP AMP 0 PWL(
-+ 0 0 4e-08 0 4.00166667e-08 0.00141589 8e-08 0.00141589
-+ 8.00166667e-08 0.00224404 1.2e-07 0.00224404 1.20016667e-07 0.00355656 1.6e-07 0.00355656
-+ 1.60016667e-07 0.00563677 2e-07 0.00563677 2.00016667e-07 0.00893367 2.4e-07 0.00893367
-+ 2.40016667e-07 0.0141589 2.8e-07 0.0141589 2.80016667e-07 0.0224404 3.2e-07 0.0224404
-+ 3.20016667e-07 0.0355656 3.6e-07 0.0355656 3.60016667e-07 0.0563677 4e-07 0.0563677
-+ 4.00016667e-07 0.0893367 4.4e-07 0.0893367 4.40016667e-07 0.141589)
++ 0 0 4e-08 0 4.00166667e-08 0.0017825 8e-08 0.0017825
++ 8.00166667e-08 0.00282508 1.2e-07 0.00282508 1.20016667e-07 0.00447744 1.6e-07 0.00447744
++ 1.60016667e-07 0.00709627 2e-07 0.00709627 2.00016667e-07 0.0112468 2.4e-07 0.0112468
++ 2.40016667e-07 0.017825 2.8e-07 0.017825 2.80016667e-07 0.0282508 3.2e-07 0.0282508
++ 3.20016667e-07 0.0447744 3.6e-07 0.0447744 3.60016667e-07 0.0709627 4e-07 0.0709627
++ 4.00016667e-07 0.112468 4.4e-07 0.112468 4.40016667e-07 0.17825)
 VFREQ FGHZ 0 1
 BSRC SRC 0 V = v(AMP) * sin(6.283185307e9 * v(FGHZ) * time)
 RS SRC RFIN 50
@@ -90,17 +90,17 @@ let zero_share = 1e6 * i(vsum)
 echo "zero_share_ua = $&zero_share"
 alter vzero dc = $&zero_share
 save vout vcc#branch vsum#branch
-echo "pin_01 = -53"
-echo "pin_02 = -49"
-echo "pin_03 = -45"
-echo "pin_04 = -41"
-echo "pin_05 = -37"
-echo "pin_06 = -33"
-echo "pin_07 = -29"
-echo "pin_08 = -25"
-echo "pin_09 = -21"
-echo "pin_10 = -17"
-echo "pin_11 = -13"
+echo "pin_01 = -51"
+echo "pin_02 = -47"
+echo "pin_03 = -43"
+echo "pin_04 = -39"
+echo "pin_05 = -35"
+echo "pin_06 = -31"
+echo "pin_07 = -27"
+echo "pin_08 = -23"
+echo "pin_09 = -19"
+echo "pin_10 = -15"
+echo "pin_11 = -11"
 
 * 1 GHz
 alter vfreq dc = 1

@@ -1,6 +1,6 @@
 """Chain bench decks and their post script"""
 
-import cmath
+import json
 import math
 import os
 import subprocess
@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from pencillayout.logdet import chain_bench, netlist, spice
-from pencillayout.measure import chain, conformance
+from pencillayout.measure import chain, chain_runs, conformance
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SHIFT_PINS = [-53.0 + 4 * index for index in range(11)]
@@ -160,7 +160,7 @@ def test_committed_decks_are_current():
 
 def test_shift_levels_by_hand():
     assert chain_bench.shift_levels(-33.0) == SHIFT_PINS
-    assert chain_bench.shift_levels() == [chain_bench.SHIFT_CENTRE_DBM - 20 + 4 * index for index in range(11)]
+    assert chain_bench.shift_levels() == [-51.0 + 4 * index for index in range(11)]
 
 
 def test_timing_by_hand():
@@ -191,8 +191,8 @@ def test_bad_deck_request_fails(frequencies, levels, message):
 
 def test_first_amplitude_by_hand():
     text = chain_bench.decks()["chain_shift"]
-    # -53 dBm available from 50 ohm: 5.01 nW, so 1.416 mV peak EMF
-    assert "4e-08 0 4.00166667e-08 0.00141589" in text
+    # -51 dBm available from 50 ohm: 7.94 nW, so 1.783 mV peak EMF
+    assert "4e-08 0 4.00166667e-08 0.0017825 " in text
 
 
 STUB_CELLS = """
@@ -239,3 +239,64 @@ def test_shift_deck_on_stub_cells_against_hand(tmp_path):
             simulated = found[f"vout_{tag}_{index:02d}"]
             print(f"{tag} {pin:g} dBm: {simulated:.6g} V against {hand:.6g} V by hand")
             assert simulated == pytest.approx(hand, rel=0.01)
+
+
+# the results table
+def fake_group(root, group, logs):
+    """An output folder as signoff sim leaves it, with the runner's record."""
+    out = root / chain_runs.OUT.format(group=group)
+    for where, (title, log) in logs.items():
+        folder = out / "spec" / "chain_shift" / where
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(title + "\n")
+        if log is not None:
+            (folder / "run.log").write_text(log)
+    out.mkdir(parents=True, exist_ok=True)
+    record = {"group": group, "commit": "abc", "command": "signoff sim x", "exit": 0, "seconds": 1.0}
+    (out / chain_runs.RECORD).write_text(json.dumps(record))
+    return out
+
+
+def test_table_reads_every_run_and_names_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain_runs, "ROOT", str(tmp_path))
+    fake_group(tmp_path, "shift_tt", {
+        "tt_temp_27": ("* run at tt, 1.5 V, 27 C", shift_log()),
+        "tt_temp_85": ("* run at tt, 1.5 V, 85 C", shift_log().replace("vout_6g_03", "x")),
+        "tt_temp_-40": ("* run at tt, 1.5 V, -40 C", None)})
+    rows = chain_runs.table_rows(["shift_tt"])
+    by_temp = {row["temp_c"]: row for row in rows}
+    print(by_temp)
+    assert by_temp["27"]["status"] == "ran"
+    assert by_temp["27"]["intercept_shift_db"] == "2.0000"
+    assert by_temp["85"]["status"] == "failed: the log lacks vout_6g_03"
+    assert by_temp["-40"]["status"].startswith("failed: no log")
+    path = tmp_path / "table.csv"
+    chain_runs.write_table(rows, path)
+    assert path.read_text().splitlines()[0].startswith("# written by")
+
+
+def test_table_without_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain_runs, "ROOT", str(tmp_path))
+    out = fake_group(tmp_path, "shift_tt", {"tt": ("* run at tt, 1.5 V, 27 C", shift_log())})
+    (out / chain_runs.RECORD).unlink()
+    with pytest.raises(chain_runs.RunsError, match="no readable record"):
+        chain_runs.table_rows(["shift_tt"])
+
+
+def test_table_without_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain_runs, "ROOT", str(tmp_path))
+    fake_group(tmp_path, "shift_tt", {})
+    with pytest.raises(chain_runs.RunsError, match="no run folder"):
+        chain_runs.table_rows(["shift_tt"])
+
+
+def test_table_with_garbled_title_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain_runs, "ROOT", str(tmp_path))
+    fake_group(tmp_path, "shift_tt", {"tt": ("* chain", shift_log())})
+    with pytest.raises(chain_runs.RunsError, match="does not name the corner"):
+        chain_runs.table_rows(["shift_tt"])
+
+
+def test_unknown_group_fails():
+    with pytest.raises(chain_runs.RunsError, match="unknown group"):
+        chain_runs.command_of("nokit")

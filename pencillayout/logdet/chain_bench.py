@@ -23,9 +23,10 @@ RANGE_FIRST_DBM = -70.0
 RANGE_LAST_DBM = 6.0
 RANGE_STEP_DB = 2.0
 
-# Centre of the widest conformance run of chain_range at tt and 27 C
-# (-56 to -10 dBm), so the shift levels run from -53 to -13 dBm.
-SHIFT_CENTRE_DBM = -33.0
+# Centre of the widest conformance run of chain_range at tt and 27 C, -54 to
+# -8 dBm in the range_tt run on b372ef6, so the shift levels run from -51 to
+# -11 dBm
+SHIFT_CENTRE_DBM = -31.0
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECKS = {"chain_shift": "benches/chain_shift.sp", "chain_range": "benches/chain_range.sp"}
