@@ -750,6 +750,55 @@ the fast corner and 85 C to the 4.40 mA of the supply budget above, past the
 5 mA row, unless other branches shrink. The buffered stage is therefore not
 chosen on these runs, and no stage holds the droop row yet.
 
+Chain of extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/chain_shift.sp`` chains five extracted ``logdet_stage`` and six
+extracted ``logdet_tap`` cells, with the summing node, its zero-signal
+subtraction and the stand-in bias in the bench, and ``benches/chain_range.sp``
+sweeps the 1 GHz range. They run outside CI from ``signoff/chain_study.toml``
+(for example ``signoff sim signoff/chain_study.toml chain_shift --corner tt
+--at temp=27``), over 11 levels 4 dB apart from -51 to -11 dBm, centred on the
+typical 1 GHz range of the chain (46 dB, -54 to -8 dBm, at tt and 27 C). One
+shift run takes 20 to 30 minutes on this host.
+
+.. list-table:: Intercept shift of the chain of extracted cells (limit -2 to 2 dB)
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - +7.16 dB
+     - +6.87 dB (+7.10 dB)
+     - +6.68 dB
+   * - slow
+     - +9.30 dB (+9.55 dB)
+     - +8.77 dB
+     - +8.31 dB
+   * - fast
+     - +4.95 dB
+     - +4.76 dB
+     - +4.81 dB (+5.00 dB)
+   * - fast HBTs and MOS against slow rppd and cap_cmim, 1.5 V
+     - +6.84 dB
+     -
+     - +6.63 dB
+   * - slow HBTs and MOS against fast rppd and cap_cmim, 1.5 V
+     - +6.70 dB
+     -
+     - +5.86 dB
+
+The plain figures are for the stage of commit 1444416 (top plates on the
+bases, 12.7 kohm) with the first tap (commit 308564f), from the runs of
+``signoff/chain_study.toml`` on the chain branch (commit 83448ff). The figures
+in brackets are for the stage and tap as committed now, from ``signoff sim
+signoff/chain_study.toml chain_shift`` on commit 78eb192. Every case misses
+the row, by 2.8 to 7.6 dB (least margin -7.55 dB at slow and -40 C), as the droop of 1.2 to 2.2 dB a stage predicts. The
+6 GHz slope is 1.00 to 1.07 times the 1 GHz slope, and the largest 6 GHz
+reading error against the 1 GHz line is -4.7 to -9.3 dB.
+
 Not done
 --------
 
