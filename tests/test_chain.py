@@ -51,6 +51,7 @@ def test_shift_of_two_lines():
     assert found["intercept_6ghz_dbm"] == pytest.approx(-58.0, abs=1e-9)
     assert set(curves) == {"1g", "6g"}
     assert found["vout_zero_1g_mv"] == pytest.approx(1e-9)
+    assert found["zero_share_ua"] == 135.8
 
 
 def test_shift_sign_follows_6ghz_less_1ghz():
@@ -262,10 +263,14 @@ def test_table_reads_every_run_and_names_failures(tmp_path, monkeypatch):
     fake_group(tmp_path, "shift_tt", {
         "tt_temp_27": ("* run at tt, 1.5 V, 27 C", shift_log()),
         "tt_temp_85": ("* run at tt, 1.5 V, 85 C", shift_log().replace("vout_6g_03", "x")),
-        "tt_temp_-40": ("* run at tt, 1.5 V, -40 C", None)})
+        "tt_temp_-40": ("* run at tt, 1.5 V, -40 C", None),
+        "fast_hbt_temp_85.0": ("* run at ff, 1.5 V, 85 C, res wcs, cap wcs, hbt bcs", shift_log())})
     rows = chain_runs.table_rows(["shift_tt"])
-    by_temp = {row["temp_c"]: row for row in rows}
-    print(by_temp)
+    by_temp = {row["temp_c"]: row for row in rows if row["corner"] == "tt"}
+    print(rows)
+    crossing = [row for row in rows if row["corner"] == "fast_hbt"]
+    assert [(row["models"], row["vdd_v"], row["temp_c"]) for row in crossing] == [
+        ("ff, res wcs, cap wcs, hbt bcs", "1.5", "85")]
     assert by_temp["27"]["status"] == "ran"
     assert by_temp["27"]["intercept_shift_db"] == "2.0000"
     assert by_temp["85"]["status"] == "failed: the log lacks vout_6g_03"

@@ -131,6 +131,7 @@ def evaluate(text):
         found, notes, curves = range_figures(steps)
     else:
         raise ChainError(f"no figures for the frequencies {', '.join(steps.tags)}")
+    found["zero_share_ua"] = steps.zero_share_ua
     for tag in steps.tags:
         found[f"vout_zero_{tag}_mv"] = 1e3 * steps.values[f"vout_{tag}_zero"]
     return found, notes, curves

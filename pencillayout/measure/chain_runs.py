@@ -17,7 +17,7 @@ CONFIG = "signoff/chain_study.toml"
 OUT = "build/signoff/chain_{group}"
 RECORD = "chain_run.json"
 TABLE = "doc/chain_runs.csv"
-TITLE = re.compile(r"^\* run at (\S+), ([-\d.]+) V, ([-\d.]+) C")
+TITLE = re.compile(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C(?:, (.*))?$")
 
 GROUPS = {
     "range_tt": ["chain_range", "--corner", "tt"],
@@ -27,7 +27,7 @@ GROUPS = {
     "shift_tt_schematic": ["chain_shift", "--corner", "tt", "--schematic"],
 }
 
-COLUMNS = ["group", "commit", "command", "bench", "corner", "vdd_v", "temp_c", "status",
+COLUMNS = ["group", "commit", "command", "bench", "corner", "models", "vdd_v", "temp_c", "status",
            "intercept_shift_db", "slope_ratio_6ghz", "reading_error_max_db",
            "slope_1ghz_mv_per_db", "intercept_1ghz_dbm", "slope_6ghz_mv_per_db", "intercept_6ghz_dbm",
            "range_1ghz_db", "range_first_dbm", "range_last_dbm", "slope_mv_per_db", "intercept_dbm",
@@ -95,11 +95,15 @@ def row_of(record, bench, folder):
     """One table row from a run folder; a run that cannot be read is a row that says why."""
     row = {"group": record["group"], "commit": record["commit"], "command": record["command"],
            "bench": bench}
+
+    # corner from the folder (tt, slow_temp_-40.0), models and conditions from the deck's title
+    row["corner"] = os.path.basename(folder).split("_temp_")[0]
     with open(os.path.join(folder, "run.sp")) as handle:
-        title = TITLE.match(handle.readline())
+        title = TITLE.match(handle.readline().strip())
     if not title:
         raise RunsError(f"{folder}/run.sp: first line does not name the corner")
-    row["corner"], row["vdd_v"], row["temp_c"] = title.group(1), title.group(2), title.group(3)
+    process, row["vdd_v"], row["temp_c"], libraries = title.groups()
+    row["models"] = process + (f", {libraries}" if libraries else "")
     try:
         with open(os.path.join(folder, "run.log")) as handle:
             found, _, _ = chain.evaluate(handle.read())
