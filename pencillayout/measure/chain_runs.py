@@ -23,6 +23,7 @@ GROUPS = {
     "range_tt": ["chain_range", "--corner", "tt"],
     "shift_tt": ["chain_shift", "--corner", "tt"],
     "shift_corners": ["chain_shift", "--corner", "tt,slow,fast", "--at", "temp=-40,27,85", "-j", "3"],
+    "shift_fast_27": ["chain_shift", "--corner", "fast", "--at", "temp=27"],
     "shift_crossings": ["chain_shift", "--corner", "fast_hbt,slow_hbt", "--at", "temp=-40,85", "-j", "3"],
     "shift_tt_schematic": ["chain_shift", "--corner", "tt", "--schematic"],
 }
