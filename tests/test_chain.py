@@ -101,6 +101,10 @@ def test_range_of_a_clipped_line():
     ("no steps", lambda text: "\n".join(line for line in text.splitlines()
                                         if not line.startswith(("vout", "vpre", "icc"))), "no step average"),
     ("empty", lambda text: "", "no input power"),
+    ("ngspice error", lambda text: "Error: Transient op failed, timestep too small\n" + text, "ngspice reported"),
+    ("aborted", lambda text: text + "tran simulation(s) aborted\n", "ngspice reported"),
+    ("failed measure line", lambda text: text + " meas tran icc_6g_11 avg i(vcc) from=0 to=1 failed!\n",
+     "ngspice reported"),
 ])
 def test_broken_log_fails(case, change, message):
     with pytest.raises(chain.ChainError, match=message):

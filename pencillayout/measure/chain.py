@@ -12,6 +12,7 @@ LOG = "run.log"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 STEP = re.compile(r"^(vout|vpre|icc)_(\w+?)_(zero|\d{2})$")
 PIN = re.compile(r"^pin_(\d{2})$")
+FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*\bfailed!)", re.IGNORECASE)
 FREQUENCIES = {"1g": 1e9, "6g": 6e9}
 CURVE_FILES = {"1g": "curve_1ghz.csv", "6g": "curve_6ghz.csv"}
 
@@ -122,7 +123,10 @@ def range_figures(steps):
 
 
 def evaluate(text):
-    """Figures, notes and curves of one run's log."""
+    """Figures, notes and curves of one run's log; a log with an ngspice error fails."""
+    for line in text.splitlines():
+        if FAILURE.match(line):
+            raise ChainError(f"ngspice reported: {line.strip()}")
     steps = Steps(figures_of(text))
     if steps.tags == ["1g", "6g"]:
         found, curves = shift_figures(steps)
