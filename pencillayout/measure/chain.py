@@ -12,6 +12,7 @@ LOG = "run.log"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 STEP = re.compile(r"^(vout|vpre|icc)_(\w+?)_(zero|\d{2})$")
 PIN = re.compile(r"^pin_(\d{2})$")
+FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*\bfailed!)", re.IGNORECASE)
 FREQUENCIES = {"1g": 1e9, "6g": 6e9}
 CURVE_FILES = {"1g": "curve_1ghz.csv", "6g": "curve_6ghz.csv"}
 
@@ -122,7 +123,10 @@ def range_figures(steps):
 
 
 def evaluate(text):
-    """Figures, notes and curves of one run's log."""
+    """Figures, notes and curves of one run's log; a log with an ngspice error fails."""
+    for line in text.splitlines():
+        if FAILURE.match(line):
+            raise ChainError(f"ngspice reported: {line.strip()}")
     steps = Steps(figures_of(text))
     if steps.tags == ["1g", "6g"]:
         found, curves = shift_figures(steps)
@@ -131,6 +135,7 @@ def evaluate(text):
         found, notes, curves = range_figures(steps)
     else:
         raise ChainError(f"no figures for the frequencies {', '.join(steps.tags)}")
+    found["zero_share_ua"] = steps.zero_share_ua
     for tag in steps.tags:
         found[f"vout_zero_{tag}_mv"] = 1e3 * steps.values[f"vout_{tag}_zero"]
     return found, notes, curves
