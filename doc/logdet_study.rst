@@ -791,10 +791,13 @@ shift run takes 20 to 30 minutes on this host.
      - +5.86 dB
 
 The plain figures are for the stage of commit 1444416 (top plates on the
-bases, 12.7 kohm) with the first tap (commit 308564f), from the runs of
-``signoff/chain_study.toml`` on the chain branch (commit 83448ff). The figures
-in brackets are for the stage and tap as committed now, from ``signoff sim
-signoff/chain_study.toml chain_shift`` on commit 78eb192. Every case misses
+bases, 12.7 kohm) with the first tap (commit 308564f); ``doc/chain_runs.csv``
+names the commit and command of each run (written by ``python3 -m
+pencillayout.measure.chain_runs table``). The figures in brackets are for the
+stage and tap as committed now, from ``signoff sim signoff/chain_study.toml
+chain_shift`` on commit 78eb192. The same bench on the schematic cells
+(``--schematic``, tt and 27 C) gives +0.36 dB and a slope ratio of 0.98, so
+the extraction alone moves the shift by 6.5 dB. Every case misses
 the row, by 2.8 to 7.6 dB (least margin -7.55 dB at slow and -40 C), as the droop of 1.2 to 2.2 dB a stage predicts. The
 6 GHz slope is 1.00 to 1.07 times the 1 GHz slope, and the largest 6 GHz
 reading error against the 1 GHz line is -4.7 to -9.3 dB.
