@@ -47,6 +47,18 @@ class Placed:
     def bbox(self):
         return self.instance.bbox()
 
+    def track(self, name):
+        """Box of the merged metal under a port label, in the parent's coordinates."""
+        x, y, metal = self.port(name)
+        index = draw.layer(self.child.layout(), tech.METALS[metal])
+        local = self.trans.inverted() * db.Point(x, y)
+        probe = db.Box(local.x - 1, local.y - 1, local.x + 1, local.y + 1)
+        region = db.Region(self.child.begin_shapes_rec_touching(index, probe)).merged()
+        for polygon in region.each():
+            if polygon.bbox().contains(local):
+                return polygon.bbox().transformed(self.trans)
+        raise KeyError(f"no {metal} under port {name} of {self.child.name}")
+
 
 def wire(cell, metal, points, width=300, flush=False):
     """A Manhattan wire through the points, each corner squared off.

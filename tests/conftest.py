@@ -13,6 +13,21 @@ KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"
 sys.path.insert(0, TESTS)
 
 
+@pytest.fixture(scope="module")
+def built_layout(request):
+    """The layout of the built cell that the test module names in GDS, kept for the module."""
+    from gds_reader import single_top
+
+    path = request.module.GDS
+    assert os.path.isfile(path), f"{path} is missing; run make layouts first"
+    return single_top(path)[0]
+
+
+@pytest.fixture
+def built(built_layout):
+    return built_layout.top_cell()
+
+
 @pytest.fixture(scope="session")
 def verdicts(tmp_path_factory):
     """ACCEPT or REJECT, with its message, of every case in tests/cases/limits.py."""

@@ -132,3 +132,15 @@ def test_via_stacks_every_cut_between(lower, upper):
         assert boxes(cell, spec) == [pad]
     assert boxes(cell, tech.VIA1) == [cut] and boxes(cell, tech.VIA2) == [cut]
     assert boxes(cell, tech.METAL4) == [] and boxes(cell, tech.VIA3) == []
+
+
+def test_track_is_the_metal_under_a_port():
+    layout = db.Layout()
+    parent = layout.create_cell("parent")
+    placed = compose.Placed(parent, child_with_ports(layout), 10000, 20000, 90)
+    box = placed.track("P")
+    print(box)
+    # the child's Metal1 box (0, 0) to (4000, 2000), turned a quarter and moved
+    assert (box.left, box.bottom, box.right, box.top) == (8000, 20000, 10000, 24000)
+    with pytest.raises(KeyError, match="no Metal2 under port Q"):
+        placed.track("Q")

@@ -9,24 +9,12 @@ import pytest
 
 from pencillayout import compose
 from pencillayout.logdet import spice, stage
-from gds_reader import single_top
 from test_hbt_pair import count_npn
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(REPO, "build", "gds", "logdet_stage.gds")
 NETLISTS = [os.path.join(REPO, "build", "netlist", name + ".spice") for name in ("logdet_stage", "logdet_tap")]
 PORTS = ["INA", "INB", "OUTA", "OUTB", "VB", "IREF", "VCC", "GND"]
-
-
-@pytest.fixture(scope="module")
-def built_layout():
-    assert os.path.isfile(GDS), f"{GDS} is missing; run make layouts first"
-    return single_top(GDS)[0]
-
-
-@pytest.fixture
-def built(built_layout):
-    return built_layout.top_cell()
 
 
 def test_every_port_labelled_once(built):

@@ -15,7 +15,6 @@ from pencillayout.logdet import spice, tap
 from pencillayout.measure import netcap
 from pencillayout.primitives import hbt_rect
 from pencillayout.primitives.hbt_array import FINGER_PITCH
-from gds_reader import single_top
 from test_hbt_pair import count_npn
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -26,17 +25,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 def thermal_voltage(celsius):
     return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
-
-
-@pytest.fixture(scope="module")
-def built_layout():
-    assert os.path.isfile(GDS), f"{GDS} is missing; run make layouts first"
-    return single_top(GDS)[0]
-
-
-@pytest.fixture
-def built(built_layout):
-    return built_layout.top_cell()
 
 
 def device_columns(cell):

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from pencillayout import compose, draw, tech
 from pencillayout.compose import via, wire
 from pencillayout.primitives import guard_ring
@@ -59,7 +57,7 @@ def logdet_tap(layout, name=NAME, sizes=Sizes()):
     # place the rectifier at the top, turned over so that its bases face the top edge
     placed_rect = compose.place(cell, rect, mirror=True, left=0, bottom=0)
     rect_box = placed_rect.bbox()
-    inputs = {base: _track(placed_rect, base).center().x for base in ("BA", "BB")}
+    inputs = {base: placed_rect.track(base).center().x for base in ("BA", "BB")}
 
     # place one common-mode resistor under each input, its first head straight below the base track
     below = rect_box.bottom - GAP
@@ -77,20 +75,6 @@ def logdet_tap(layout, name=NAME, sizes=Sizes()):
     return cell
 
 
-def _track(placed, port):
-    """Merged metal under a port label of a placed primitive, in the parent's coordinates."""
-    x, y, metal = placed.port(port)
-    layout = placed.child.layout()
-    index = draw.layer(layout, tech.METALS[metal])
-    local = placed.trans.inverted() * db.Point(x, y)
-    probe = db.Box(local.x - 1, local.y - 1, local.x + 1, local.y + 1)
-    region = db.Region(placed.child.begin_shapes_rec_touching(index, probe)).merged()
-    for polygon in region.each():
-        if polygon.bbox().contains(local):
-            return polygon.bbox().transformed(placed.trans)
-    raise KeyError(f"no {metal} under port {port} of {placed.child.name}")
-
-
 def _route(cell, placed):
     rect, tail = placed["rect"], placed["tail"]
     rect_box = rect.bbox()
@@ -99,7 +83,7 @@ def _route(cell, placed):
     # drop each input from its base track straight to the first head of its resistor
     inputs = {}
     for base, cm in (("BA", placed["cm_a"]), ("BB", placed["cm_b"])):
-        track = _track(rect, base)
+        track = rect.track(base)
         x, y = track.center().x, track.center().y
         head_y = cm.port("A1")[1]
         via(cell, x, y, "Metal2", INPUT_METAL)
@@ -115,7 +99,7 @@ def _route(cell, placed):
         wire(cell, "Metal2", [(a2[0], a2[1]), (b2[0], b2[1])])
 
     # take each resistor's common-mode end across the strips and up to the reference base track
-    br = _track(rect, "BR")
+    br = rect.track("BR")
     for cm, side in ((placed["cm_a"], -1), (placed["cm_b"], 1)):
         b1 = cm.port("B1")
         box = cm.bbox()
@@ -130,8 +114,8 @@ def _route(cell, placed):
         via(cell, outside, br.center().y, "Metal2", "Metal4")
 
     # take the common emitter out past the right resistor and down to the mirror output
-    e = _track(rect, "E")
-    out = _track(tail, "OUT")
+    e = rect.track("E")
+    out = tail.track("OUT")
     tail_x = placed["cm_b"].bbox().right + GAP + 3 * WIRE
     wire(cell, "Metal2", [(e.right - WIRE, e.center().y), (tail_x, e.center().y)])
     via(cell, tail_x, e.center().y, "Metal2", "Metal3")
@@ -140,7 +124,7 @@ def _route(cell, placed):
 
     # draw the outer ring, and Metal1 straps from every inner ring and the sources to it
     outer = guard_ring.ring_around(cell, RING_CLEARANCE, port="GND")
-    source = _track(tail, "S")
+    source = tail.track("S")
     cm_box = placed["cm_a"].bbox() + placed["cm_b"].bbox()
     for x in (source.left, source.center().x - STRAP // 2, source.right - STRAP):
         draw.box(cell, tech.METAL1, x, outer.bottom, x + STRAP, source.center().y)
@@ -159,7 +143,7 @@ def _route(cell, placed):
 
     # label the other ports on their tracks
     for placed_cell, track, port in ((rect, "C", "SUM"), (rect, "CR", "VCC"), (tail, "IN", "IREF")):
-        box = _track(placed_cell, track)
+        box = placed_cell.track(track)
         draw.label(cell, "Metal2", port, box.center().x, box.center().y)
 
 
