@@ -1,7 +1,10 @@
 """Bias benches on stand-in cells whose currents are known."""
 
-import math
 import os
+import re
+import shutil
+import subprocess
+import tempfile
 
 import pytest
 
@@ -45,18 +48,8 @@ def values(text, name):
     return [float(line.split("=")[1]) for line in text if line.startswith(name + " ")]
 
 
-@pytest.fixture(scope="module")
-def reference():
-    return run_bench_lines("bias", reference_cell(), "slow", 85)
-
-
 def run_bench_lines(bench, cell_text, corner, temp):
     """Every printed figure line of a run, in order, as spice.run keeps only the last of each name."""
-    import re
-    import shutil
-    import subprocess
-    import tempfile
-
     with open(os.path.join(REPO, "benches", bench + ".sp")) as handle:
         title, _, body = handle.read().partition("\n")
     deck = f"{title}\n{spice.header(corner, temp)}{cell_text}{body}"
@@ -72,6 +65,11 @@ def run_bench_lines(bench, cell_text, corner, temp):
     lines = [line.strip() for line in result.stdout.splitlines() if re.match(r"^\w+ = \S+$", line.strip())]
     print("\n".join(lines))
     return lines
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return run_bench_lines("bias", reference_cell(), "slow", 85)
 
 
 def test_stage_reference_at_27c(reference):
