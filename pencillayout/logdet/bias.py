@@ -76,28 +76,21 @@ def logdet_bias(layout, name=NAME):
     _route_lines(cell, placed)
     _ground(cell, placed, outer)
 
-    # start-up pair beside the core pair: collector and base on PG, emitter on X, side B on GND
+    # start-up pair beside the core pair: CA and BA on PG, EA on X, side B on its own ring
     core = placed["core_pair"]
     startup = compose.place(cell, hbt_pair_cc(layout, "hbt_pair_cc_x1", 1), left=core.bbox().right + GAP,
                             bottom=core.bbox().bottom)
     collector, base, emitter = startup.port("CA"), startup.port("BA"), startup.port("EA")
-    pg_x, pg_y = core.track("CB").right - PAD, core.port("CB")[1]
-    via(cell, pg_x, pg_y, "Metal2", "Metal4")
-    wire(cell, "Metal4", [(pg_x, pg_y), (collector[0], pg_y), (collector[0], base[1])])
+    x, y = core.track("CB").right - PAD, core.port("CB")[1]
+    via(cell, x, y, "Metal2", "Metal4")
+    wire(cell, "Metal4", [(x, y), (collector[0], y), (collector[0], base[1])])
     via(cell, collector[0], collector[1], "Metal2", "Metal4")
     via(cell, base[0], base[1], "Metal2", "Metal4")
-    turn = (core.bbox().right + startup.bbox().left) // 2
-    x_y = core.port("BB")[1]
-    wire(cell, "Metal2", [(core.track("BB").right - WIRE // 2, x_y), (turn, x_y), (turn, emitter[1]),
-                          (emitter[0], emitter[1])])
-    ring = _ptap_ring(startup)
-    for port, (x, y) in (("CB", (None, ring.top)), ("BB", (None, ring.bottom)), ("EB", (ring.right, None))):
-        port_x, port_y, _ = startup.port(port)
-        end = (port_x if x is None else x - RING_BAND // 2 if x == ring.right else x,
-               port_y if y is None else y - RING_BAND // 2 if y == ring.top else y + RING_BAND // 2)
-        wire(cell, "Metal2", [(port_x, port_y), end])
-        via(cell, end[0], end[1], "Metal1", "Metal2")
-    _strap_out(cell, ring, outer, "bottom", ring.center().x)
+    x, y = (core.bbox().right + startup.bbox().left) // 2, core.port("BB")[1]
+    wire(cell, "Metal2", [(core.track("BB").right - WIRE // 2, y), (x, y), (x, emitter[1]), emitter[:2]])
+    for port, side in (("CB", "top"), ("BB", "bottom"), ("EB", "right")):
+        _tie_to_ring(cell, startup, port, side)
+    _strap_out(cell, _ptap_ring(startup), outer, "bottom", startup.bbox().center().x)
     return cell
 
 
@@ -107,6 +100,17 @@ def _ptap_ring(placed):
 
 def _ntap_ring(placed):
     return placed.bbox().enlarged(-NTAP_MARGIN, -NTAP_MARGIN)
+
+
+def _tie_to_ring(cell, placed, port, side, margin=PTAP_MARGIN):
+    """Metal2 from a port straight to one side of the primitive's own ring, and a via down onto it."""
+    x, y, _ = placed.port(port)
+    ring = placed.bbox().enlarged(-margin, -margin)
+    middle = RING_BAND // 2
+    end = {"top": (x, ring.top - middle), "bottom": (x, ring.bottom + middle),
+           "left": (ring.left + middle, y), "right": (ring.right - middle, y)}[side]
+    wire(cell, "Metal2", [(x, y), end])
+    via(cell, end[0], end[1], "Metal1", "Metal2")
 
 
 def _place(cell, parts):
@@ -252,11 +256,7 @@ def _route_pmos(cell, placed, outer):
     _bridge(cell, placed["stage_2"], placed["feed"], "G")
 
     # the fourth PTAT part's output onto its own ring
-    track = placed["ptat_4"].track("OUT")
-    ring = _ntap_ring(placed["ptat_4"])
-    x = ring.left + RING_BAND // 2
-    draw.box(cell, tech.METAL2, x, track.bottom, track.right, track.top)
-    via(cell, x, track.center().y, "Metal1", "Metal2")
+    _tie_to_ring(cell, placed["ptat_4"], "OUT", "left", NTAP_MARGIN)
 
 
 def _route_nmos(cell, placed, outer):
@@ -300,11 +300,7 @@ def _route_core(cell, placed):
     draw.box(cell, tech.METAL2, pad.left, pad.top, pad.right, track.bottom)
 
     # emitter A across to the pair's own ring, between the BB and EB tracks
-    x, y, _ = core.port("EA")
-    ring = _ptap_ring(core)
-    end = ring.right - RING_BAND // 2
-    wire(cell, "Metal2", [(x, y), (end, y)])
-    via(cell, end, y, "Metal1", "Metal2")
+    _tie_to_ring(cell, core, "EA", "right")
 
     # E8: emitter B straight across to the core resistor's first head
     track = core.track("EB")

@@ -1,0 +1,72 @@
+"""Bias cell: its labels, its area, its parts and the start-up pair."""
+
+import os
+
+import klayout.db as db
+import pytest
+
+from pencillayout import compose, draw, tech
+from pencillayout.logdet import bias
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(REPO, "build", "gds", "logdet_bias.gds")
+PORTS = ["S1", "S2", "S3", "S4", "S5", "T1", "T2", "T3", "T4", "T5", "T6", "ZERO", "COMP", "VCC", "GND"]
+INNER = ["PG", "X", "NG", "PD", "ZN", "E8"]
+# The cell as drawn is 104.32 by 97.86 um (10,208.8 um2); the bound leaves
+# about 3% for wiring that the detector's top cell may ask for
+AREA_BOUND_UM2 = 10500
+PAIRS = ("hbt_pair_cc_r8", "hbt_pair_cc_x1")
+
+
+def test_every_label_once(built):
+    # compose.ports refuses a label drawn twice
+    found = compose.ports(built)
+    print("labels in the top cell:", " ".join(sorted(found)))
+    assert sorted(found) == sorted(PORTS + INNER)
+
+
+def test_area_under_bound(built):
+    box = built.dbbox()
+    print(f"{box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2, bound {AREA_BOUND_UM2} um2")
+    assert box.area() < AREA_BOUND_UM2
+
+
+def test_startup_pair_placed_once(built):
+    names = [inst.cell.name for inst in built.each_inst()]
+    print("start-up pairs placed:", names.count("hbt_pair_cc_x1"))
+    assert names.count("hbt_pair_cc_x1") == 1
+
+
+def test_children_named_after_the_cell(built):
+    children = {inst.cell.name for inst in built.each_inst()}
+    print("children:", " ".join(sorted(children)))
+    assert all(name.startswith(bias.NAME + "_") or name in PAIRS for name in children)
+    assert set(PAIRS) <= children
+
+
+def one_track():
+    """A parent with a child whose Metal2 track G runs from x = 1000 to 11000 nm, and their layout."""
+    layout = db.Layout()
+    child = layout.create_cell("child")
+    draw.box(child, tech.METAL2, 0, 0, 10000, 400)
+    draw.label(child, "Metal2", "G", 5000, 200)
+    parent = layout.create_cell("parent")
+    return layout, compose.Placed(parent, child, 1000, 0)
+
+
+@pytest.mark.parametrize("x, lands", [(1200, True), (1199, False), (10800, True), (10801, False)])
+def test_line_lands_only_with_a_whole_pad(x, lands):
+    layout, placed = one_track()
+    print(f"line at x = {x} on a track from 1000 to 11000 with a {compose.PAD} nm pad")
+    if lands:
+        assert bias._land(placed, "G", x) == 200
+    else:
+        with pytest.raises(ValueError, match="misses track G"):
+            bias._land(placed, "G", x)
+
+
+def test_line_refuses_a_missing_port():
+    layout, placed = one_track()
+    print("a landing on a port the child does not have")
+    with pytest.raises(KeyError, match="has no port IN"):
+        bias._land(placed, "IN", 5000)
