@@ -1,7 +1,5 @@
 """Detector bias cell"""
 
-import klayout.db as db
-
 from pencillayout import compose, draw, tech
 from pencillayout.compose import PAD, via, wire
 from pencillayout.primitives import guard_ring
@@ -16,8 +14,8 @@ NAME = "logdet_bias"
 GAP = 400
 RING_CLEARANCE = 600
 WIRE = 300
-# Edge of a primitive's box to the outer edge of its ring: the pSD margin of
-# a ptap ring, the NWell margin of a pmos mirror's ntap ring
+# Distance from a primitive's box in to the outer edge of its ring, which is
+# the pSD margin of a ptap ring and the NWell margin of an ntap ring
 PTAP_MARGIN = tech.NPN_TIE_PSD_ENCLOSE
 NTAP_MARGIN = guard_ring.NWELL_ENCLOSE
 # Magic's extraction hangs on a Metal1 edge that ends inside a ring's band,
@@ -76,7 +74,7 @@ def logdet_bias(layout, name=NAME):
     _route_lines(cell, placed)
     _ground(cell, placed, outer)
 
-    # start-up pair beside the core pair: CA and BA on PG, EA on X, side B on its own ring
+    # draw the start-up pair beside the core pair, with CA and BA on PG, EA on X and side B on its ring
     core = placed["core_pair"]
     startup = compose.place(cell, hbt_pair_cc(layout, "hbt_pair_cc_x1", 1), left=core.bbox().right + GAP,
                             bottom=core.bbox().bottom)
@@ -117,8 +115,8 @@ def _place(cell, parts):
     placed = {}
     top = 0
 
-    # pmos rows, abutting, so that their wells merge; in each row the tops
-    # line up, which lines up the tracks of mirrors of one kind
+    # place the pmos rows abutting, with the tops in each row level, which
+    # puts the tracks of like mirrors level too
     rows = [("tap_vbe_1", "ptat_1", "tap_vbe", "ptat"), ("tap_vbe_2", "ptat_2", "tap_vbe", "ptat"),
             ("tap_vbe_3", "ptat_3", "tap_vbe", "ptat"), ("vbe", "stage_1", "vbe", "stage"),
             ("ptat_4", "core_mirror", "ptat", "core_mirror"), ("stage_2", "feed", "stage", "feed")]
@@ -128,19 +126,19 @@ def _place(cell, parts):
         placed[left_name], placed[right_name] = left, right
         top = min(left.bbox().bottom, right.bbox().bottom)
 
-    # one well over all the pmos rows, so that no notch is left between them
+    # cover all the pmos rows with one well, so that no notch is left between them
     well = cell.bbox()
     draw.box(cell, tech.NWELL, well.left, well.bottom, well.right, well.top)
 
-    # zero mirror turned over beside its cascode, bottoms level, so that the
-    # mirror's output track runs level with the cascode's source bar
+    # turn the zero mirror over beside its cascode with their bottoms level,
+    # so that the mirror's output track runs level with the cascode's source bar
     top = well.bottom - GAP
     cascode = compose.place(cell, parts["zero_cascode"], left=parts["zero"].bbox().width() + GAP, top=top)
     placed["zero_cascode"] = cascode
     placed["zero"] = compose.place(cell, parts["zero"], rotation=180, left=0, bottom=cascode.bbox().bottom)
 
-    # compensation branch and follower at the right, the sink turned over
-    # beside the compensation cascode in the same way
+    # place the compensation branch and the follower at the right, the sink
+    # turned over beside its cascode in the same way
     top = cascode.bbox().bottom - GAP
     sink_width = parts["comp_sink"].bbox().width()
     comp = compose.place(cell, parts["comp_cascode"], right=well.right - sink_width - GAP, top=top)
@@ -149,11 +147,11 @@ def _place(cell, parts):
                                         bottom=comp.bbox().bottom)
     placed["follower"] = compose.place(cell, parts["follower"], right=comp.bbox().left - GAP, top=top)
 
-    # R1 at the left, turned over so that its ports face up
+    # turn R1 over at the left, so that its ports face up
     placed["r1"] = compose.place(cell, parts["r1"], rotation=180, left=0, top=top)
 
-    # core pair under the compensation branch, where the PG line lands on its
-    # CB track, and its resistor at the right, the first head level with EB
+    # place the core pair where the PG line lands on its CB track, and its
+    # resistor at the right with the first head level with EB
     origin = _pg_x(placed) - CORE_COLLECTOR_LANDING
     core = compose.place(cell, parts["core_pair"], left=origin + parts["core_pair"].bbox().left,
                          top=comp.bbox().bottom - GAP)
@@ -200,9 +198,9 @@ def _to_edge(cell, placed, port, edge, label):
     draw.label(cell, "Metal2", label, inside, track.center().y)
 
 
-def _bridge(cell, first, second, port, other=None):
+def _bridge(cell, first, second, port):
     """Metal2 between level tracks of two mirrors side by side."""
-    left, right = first.track(port), second.track(other or port)
+    left, right = first.track(port), second.track(port)
     if left.bottom != right.bottom or left.top != right.top:
         raise ValueError(f"tracks {port} are not level: {left} and {right}")
     draw.box(cell, tech.METAL2, left.right - WIRE, left.bottom, right.left + WIRE, left.top)
@@ -223,7 +221,7 @@ def _source_to_ring(cell, placed):
 
 
 def _route_pmos(cell, placed, outer):
-    # supply: neighbouring ntap rings strapped together, row by row and down the left column
+    # strap neighbouring ntap rings together, along each row and down the left column
     rows = [("tap_vbe_1", "ptat_1"), ("tap_vbe_2", "ptat_2"), ("tap_vbe_3", "ptat_3"), ("vbe", "stage_1"),
             ("ptat_4", "core_mirror"), ("stage_2", "feed")]
     for left, right in rows:
@@ -232,21 +230,21 @@ def _route_pmos(cell, placed, outer):
     for (upper, _), (lower, _) in zip(rows, rows[1:]):
         _strap(cell, _ntap_ring(placed[upper]), _ntap_ring(placed[lower]), 4 * STRAP)
 
-    # supply port on Metal2, up from the top ring to the top edge
+    # bring VCC up from the top ring to the top edge on Metal2
     ring = _ntap_ring(placed["ptat_1"])
     x, y = ring.center().x, ring.top - RING_BAND // 2
     via(cell, x, y, "Metal1", "Metal2")
     wire(cell, "Metal2", [(x, y), (x, outer.top)], flush=True)
     draw.label(cell, "Metal2", "VCC", x, outer.top - WIRE)
 
-    # tap references: the VBE part and the PTAT part of each tap on one pair of tracks
+    # join the VBE and PTAT parts of each tap reference, and carry them to the left edge
     for index in range(3):
         tap_vbe, ptat = placed[f"tap_vbe_{index + 1}"], placed[f"ptat_{index + 1}"]
         for port, number in (("IN", 2 * index + 1), ("OUT", 2 * index + 2)):
             _bridge(cell, tap_vbe, ptat, port)
             _to_edge(cell, tap_vbe, port, outer.left, f"T{number}")
 
-    # stage references and the core mirror's output
+    # carry the stage references, S5 and COMP out to the side edges
     _to_edge(cell, placed["stage_1"], "IN", outer.right, "S1")
     _to_edge(cell, placed["stage_1"], "OUT", outer.right, "S2")
     _to_edge(cell, placed["stage_2"], "IN", outer.left, "S3")
@@ -255,7 +253,7 @@ def _route_pmos(cell, placed, outer):
     _to_edge(cell, placed["feed"], "OUT", outer.right, "COMP")
     _bridge(cell, placed["stage_2"], placed["feed"], "G")
 
-    # the fourth PTAT part's output onto its own ring
+    # tie the fourth PTAT part's output to its own ring
     _tie_to_ring(cell, placed["ptat_4"], "OUT", "left", NTAP_MARGIN)
 
 
@@ -263,7 +261,7 @@ def _route_nmos(cell, placed, outer):
     zero, cascode = placed["zero"], placed["zero_cascode"]
     sink, comp, follower = placed["comp_sink"], placed["comp_cascode"], placed["follower"]
 
-    # zero-signal sink: the cascode's drains out to ZERO, the mirror's output onto its source bar
+    # carry the zero cascode's drains out to ZERO, and the mirror's output onto the cascode's source bar
     _join(cell, cascode, "IN", "OUT")
     _to_edge(cell, cascode, "IN", outer.right, "ZERO")
     output, bar = zero.track("OUT"), cascode.track("S")
@@ -271,15 +269,15 @@ def _route_nmos(cell, placed, outer):
     draw.box(cell, tech.METAL2, output.left, output.bottom, x + PAD // 2, output.top)
     via(cell, x, output.center().y, "Metal1", "Metal2")
 
-    # compensation sink: its drains onto the cascode's source bar
+    # bring the compensation sink's drains onto its cascode's source bar
     _join(cell, sink, "IN", "OUT")
     output, bar = sink.track("OUT"), comp.track("S")
     x = bar.right - STRAP
     wire(cell, "Metal2", [(output.left + WIRE, output.center().y), (x, output.center().y), (x, bar.center().y)])
     via(cell, x, bar.center().y, "Metal1", "Metal2")
 
-    # follower and compensation cascode share NG on their gate tracks, and
-    # the cascode's gate and output run on under the loop feed's NG and COMP lines
+    # join the gates of the follower and the compensation cascode, and run the
+    # cascode's gate and output tracks on under the NG and COMP lines
     _bridge(cell, follower, comp, "G")
     _join(cell, comp, "IN", "OUT")
     reach = _comp_x(placed) + PAD
@@ -287,7 +285,7 @@ def _route_nmos(cell, placed, outer):
         track = comp.track(port)
         draw.box(cell, tech.METAL2, track.left, track.bottom, reach, track.top)
 
-    # sources of the turned mirrors up onto their rings
+    # strap the sources of the turned mirrors to their rings
     _source_to_ring(cell, zero)
     _source_to_ring(cell, sink)
 
@@ -295,21 +293,21 @@ def _route_nmos(cell, placed, outer):
 def _route_core(cell, placed):
     core, core_res, r1 = placed["core_pair"], placed["core_res"], placed["r1"]
 
-    # both bases on X
+    # join both bases
     pad, track = core.track("BA"), core.track("BB")
     draw.box(cell, tech.METAL2, pad.left, pad.top, pad.right, track.bottom)
 
-    # emitter A across to the pair's own ring, between the BB and EB tracks
+    # tie emitter A to the pair's ring, between the BB and EB tracks
     _tie_to_ring(cell, core, "EA", "right")
 
-    # E8: emitter B straight across to the core resistor's first head
+    # run E8 from emitter B straight to the core resistor's first head
     track = core.track("EB")
     a1 = core_res.port("A1")
     wire(cell, "Metal2", [(track.right - WIRE // 2, a1[1]), (a1[0], a1[1])])
     via(cell, a1[0], a1[1], "Metal1", "Metal2")
     draw.label(cell, "Metal2", "E8", (track.right + a1[0]) // 2, a1[1])
 
-    # core resistor: its two strips in series between the strips, the far end on its ring
+    # put the core resistor's strips in series, and its far end on its ring
     a2, b1, b2 = core_res.port("A2"), core_res.port("B1"), core_res.port("B2")
     middle = (a2[0] + b1[0]) // 2
     via(cell, a2[0], a2[1], "Metal1", "Metal2")
@@ -318,7 +316,7 @@ def _route_core(cell, placed):
     ring = _ptap_ring(core_res)
     draw.box(cell, tech.METAL1, b2[0] - WIRE // 2, ring.bottom, b2[0] + WIRE // 2, b2[1])
 
-    # R1: its two halves in series on Metal4, over the links, the far end up onto its ring
+    # put R1's halves in series on Metal4 over its links, and its far end on its ring
     a2, b1, b2 = r1.port("A2"), r1.port("B1"), r1.port("B2")
     via(cell, a2[0], a2[1], "Metal1", "Metal4")
     via(cell, b1[0], b1[1], "Metal1", "Metal4")
@@ -338,12 +336,12 @@ def _land(placed, port, x):
 def _line(cell, x, landings, label=None, lower=None):
     """A Metal3 line down the cell at x, with a via onto each (placed, port) it lands on.
 
-    A landing given as a bare (y, metal) is a track that the cell has drawn on
+    A landing given as (y, metal) is a track that the cell has drawn on
     beyond the child.
     """
     ys = []
     for first, second in landings:
-        if isinstance(second, str) and not isinstance(first, int):
+        if isinstance(first, compose.Placed):
             y, metal = _land(first, second, x), first.port(second)[2]
         else:
             y, metal = first, second
@@ -368,7 +366,7 @@ def _route_lines(cell, placed):
     core, r1, feed, follower = placed["core_pair"], placed["r1"], placed["feed"], placed["follower"]
     origin = core.trans.disp.x
 
-    # X: the VBE mirror's output down to the core pair's bases, and across to R1
+    # run X from the VBE mirror's output down to the core pair's bases, and across to R1
     x_line = origin + CORE_BASE_LANDING
     a1 = r1.port("A1")
     _line(cell, x_line, [(placed["vbe"], "OUT"), (core, "BB")], label="X")
@@ -376,19 +374,21 @@ def _route_lines(cell, placed):
     wire(cell, "Metal4", [(x_line, a1[1]), (a1[0], a1[1])])
     via(cell, a1[0], a1[1], "Metal1", "Metal4")
 
-    # PD: the VBE mirror's diode, the tap VBE gates and the follower's drains
+    # run PD over the tap VBE gates, the VBE mirror's diode and the follower's drains
     pd_landings = [(placed[f"tap_vbe_{index}"], "G") for index in (1, 2, 3)]
     pd_landings += [(placed["vbe"], "IN"), (follower, "OUT"), (follower, "IN")]
     _line(cell, x_line + 6500, pd_landings, label="PD")
 
-    # PG: every PTAT gate and the core pair's collector B
+    # run PG over every PTAT gate down to the core pair's collector B, and from the loop
+    # feed's gate to the core mirror
     pg_x = _pg_x(placed)
     pg_landings = [(placed[f"ptat_{index}"], "G") for index in (1, 2, 3)]
     pg_landings += [(placed["stage_1"], "G"), (placed["ptat_4"], "G"), (placed["stage_2"], "G"), (core, "CB")]
     _line(cell, pg_x, pg_landings, label="PG")
     _line(cell, feed.track("G").right - 3500, [(placed["core_mirror"], "IN"), (feed, "G")])
 
-    # ZN: the fourth PTAT part, the zero mirror's diode, the follower's source, and across to the compensation sink
+    # run ZN over the fourth PTAT part, the zero mirror's diode and the follower's source, and across to the
+    # compensation sink's gate
     sink = placed["comp_sink"]
     sink_x = sink.track("G").right - 2000
     sink_y = _land(sink, "G", sink_x)
@@ -399,7 +399,7 @@ def _route_lines(cell, placed):
     wire(cell, "Metal4", [(zn_x, sink_y), (sink_x, sink_y)])
     via(cell, sink_x, sink_y, "Metal2", "Metal4")
 
-    # NG: the loop feed's input, every cascode gate, and across to the core pair's collector A
+    # run NG from the loop feed's input over the cascode gates, and across to the core pair's collector A
     ng_x = _ng_x(placed)
     comp = placed["comp_cascode"]
     _, ng_y = _line(cell, ng_x, [(feed, "IN"), (placed["zero_cascode"], "G"), (comp.port("G")[1], "Metal2")],
@@ -409,7 +409,7 @@ def _route_lines(cell, placed):
     wire(cell, "Metal4", [(ng_x, ng_y), (collector[0], ng_y), (collector[0], collector[1])])
     via(cell, collector[0], collector[1], "Metal2", "Metal4")
 
-    # COMP: the loop feed's output down to the compensation cascode's drains
+    # run COMP from the loop feed's output to the compensation cascode's drains
     _line(cell, _comp_x(placed), [(feed, "OUT"), (comp.port("OUT")[1], "Metal2")])
 
 
@@ -417,7 +417,7 @@ def _ground(cell, placed, outer):
     def ring(name):
         return _ptap_ring(placed[name])
 
-    # every ptap ring to the outer ring, directly or through its neighbour
+    # strap every ptap ring to the outer ring, directly or through its neighbour
     _strap_out(cell, ring("r1"), outer, "left", ring("r1").center().y)
     _strap_out(cell, ring("zero"), outer, "left", ring("zero").center().y)
     _strap(cell, ring("zero"), ring("zero_cascode"), ring("zero").center().y)

@@ -79,7 +79,7 @@ The lone guard rings are not through LVS, because `signoff` refuses a schematic 
 
 ## Detector study
 
-Two of the detector's cells are drawn, in `signoff/logdet.toml`: the limiting stage `logdet_stage` and the rectifier tap `logdet_tap`, each built only of primitives, with own rows on their extracted netlists (`benches/stage.sp` and `benches/tap_current.sp`). The stage's droop from 1 to 6 GHz is far outside the window that the intercept shift row asks of it, and `signoff/pending` holds that row. The bias cell and the top cell are not drawn yet. `doc/logdet_study.rst` gives the limiting chain, how it was found, and the stage as drawn. `python3 -m pencillayout.logdet.sizing --table` writes the sizing table `pencillayout/logdet/sizing_table.txt` from the npn13G2 table, which `python3 -m pencillayout.logdet.characterise` writes. `python3 -m pencillayout.measure.conformance CURVE.csv` fits a swept curve with the header `pin_dbm,vout_v,idd_ma` and prints the conformance figures, and `--pair CURVE_1GHZ.csv CURVE_6GHZ.csv` prints the intercept shift. The cross-checks of the sizing model against ngspice run in `tests/test_sizing.py`, and they take about four minutes of the pytest run.
+Three of the detector's cells are drawn, in `signoff/logdet.toml`: the limiting stage `logdet_stage`, the rectifier tap `logdet_tap` and the bias cell `logdet_bias`, each built only of primitives. The stage and the tap have own rows on their extracted netlists (`benches/stage.sp` and `benches/tap_current.sp`), and the bias cell has none there yet. The stage's droop from 1 to 6 GHz is far outside the window that the intercept shift row asks of it, and `signoff/pending` holds that row. The top cell is not drawn yet. `doc/logdet_study.rst` gives the limiting chain, how it was found, and the stage as drawn. `python3 -m pencillayout.logdet.sizing --table` writes the sizing table `pencillayout/logdet/sizing_table.txt` from the npn13G2 table, which `python3 -m pencillayout.logdet.characterise` writes. `python3 -m pencillayout.measure.conformance CURVE.csv` fits a swept curve with the header `pin_dbm,vout_v,idd_ma` and prints the conformance figures, and `--pair CURVE_1GHZ.csv CURVE_6GHZ.csv` prints the intercept shift. The cross-checks of the sizing model against ngspice run in `tests/test_sizing.py`, and they take about four minutes of the pytest run.
 
 ## Layout of the repository
 
