@@ -1,6 +1,7 @@
 """Bias cell: its labels, its area, its parts and the start-up pair."""
 
 import os
+import re
 
 import klayout.db as db
 import pytest
@@ -12,9 +13,10 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(REPO, "build", "gds", "logdet_bias.gds")
 PORTS = ["S1", "S2", "S3", "S4", "S5", "T1", "T2", "T3", "T4", "T5", "T6", "ZERO", "COMP", "VCC", "GND"]
 INNER = ["PG", "X", "NG", "PD", "ZN", "E8"]
-# The cell as drawn is 104.32 by 97.86 um (10,208.8 um2); the bound leaves
-# about 3% for wiring that the detector's top cell may ask for
-AREA_BOUND_UM2 = 10500
+# The cell as drawn is 104.32 by 115.38 um (12,036 um2) with the loop's
+# capacitors; the bound leaves about 3% for wiring that the detector's top
+# cell may ask for
+AREA_BOUND_UM2 = 12400
 PAIRS = ("hbt_pair_cc_r8", "hbt_pair_cc_x1")
 
 
@@ -29,6 +31,27 @@ def test_area_under_bound(built):
     box = built.dbbox()
     print(f"{box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2, bound {AREA_BOUND_UM2} um2")
     assert box.area() < AREA_BOUND_UM2
+
+
+def symbol_pins(path):
+    with open(path) as handle:
+        return [match.group(1) for match in re.finditer(r"^B 5 .*\{name=(\w+) dir=", handle.read(), re.MULTILINE)]
+
+
+def test_ports_in_bench_order():
+    # the benches instantiate the cell with its ports in this order
+    netlist = os.path.join(REPO, "build", "netlist", "logdet_bias.spice")
+    assert os.path.isfile(netlist), "run make netlists first"
+    with open(netlist) as handle:
+        subcircuit = next(line for line in handle if line.lower().startswith(".subckt"))
+    pins = symbol_pins(os.path.join(REPO, "xschem", "logdet_bias.sym"))
+    print("netlist", subcircuit.split()[2:], "symbol", pins)
+    assert subcircuit.split()[2:] == PORTS
+    assert pins == PORTS
+    for bench in ("bias", "bias_startup"):
+        with open(os.path.join(REPO, "benches", bench + ".sp")) as handle:
+            line = next(line for line in handle if line.startswith("XB "))
+        assert line.split()[1:-1] == PORTS[:-1] + ["0"]
 
 
 def test_startup_pair_placed_once(built):

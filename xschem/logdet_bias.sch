@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Detector bias: a PTAT core on a 1:8 npn13G2 pair (QC1, QC8) with an rppd resistor in the eight-unit side and sg13_lv_pmos mirrors, a loop that holds the VBE of QC1 across R1 (follower MY into the zero-TC diode MZIN, PMOS feed MVOUT), five PTAT stage references, six tap references each summed from a PTAT part (PG line) and a VBE part (PD line), a zero-TC sink ZERO and the compensation current COMP (PTAT source less zero-TC sink), both sinks cascoded from NG, and a start-up device QS from PG to X. Every primitive's dummy devices and strips are drawn, with every terminal on its supply.} -300 -400 0 0 0.3 0.3 {}
+T {Detector bias: a PTAT core on a 1:8 npn13G2 pair (QC1, QC8) with an rppd resistor in the eight-unit side and sg13_lv_pmos mirrors, a loop that holds the VBE of QC1 across R1 (follower MY into the zero-TC diode MZIN, PMOS feed MVOUT), five PTAT stage references, six tap references each summed from a PTAT part (PG line) and a VBE part (PD line), a zero-TC sink ZERO and the compensation current COMP (PTAT source less zero-TC sink), both sinks cascoded from NG, a start-up device QS from PG to X, and two cap_cmim (CMA, CMB) from NG to X, bottom plates on NG, that hold the loop steady. Every primitive's dummy devices and strips are drawn, with every terminal on its supply.} -300 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1}
 N 20 -30 20 -60 {lab=NG}
 C {lab_pin.sym} 20 -60 0 0 {name=l1 lab=NG}
@@ -59,6 +59,16 @@ N 820 0 860 0 {lab=GND}
 C {lab_pin.sym} 860 0 0 1 {name=l23 lab=GND}
 N 820 30 820 70 {lab=GND}
 C {lab_pin.sym} 820 70 0 1 {name=l24 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CMA model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
+N 960 -30 960 -60 {lab=X}
+C {lab_pin.sym} 960 -60 0 0 {name=l901 lab=X}
+N 960 30 960 60 {lab=NG}
+C {lab_pin.sym} 960 60 0 1 {name=l902 lab=NG}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CMB model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
+N 1080 -30 1080 -60 {lab=X}
+C {lab_pin.sym} 1080 -60 0 0 {name=l903 lab=X}
+N 1080 30 1080 60 {lab=NG}
+C {lab_pin.sym} 1080 60 0 1 {name=l904 lab=NG}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RCA w=1e-6 l=7.45e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 0 170 0 140 {lab=E8}
 C {lab_pin.sym} 0 140 0 0 {name=l25 lab=E8}

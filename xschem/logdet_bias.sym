@@ -31,14 +31,14 @@ B 5 -122.5 -82.5 -117.5 -77.5 {name=S2 dir=inout}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=S3 dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=S4 dir=inout}
 B 5 -122.5 37.5 -117.5 42.5 {name=S5 dir=inout}
-B 5 -122.5 77.5 -117.5 82.5 {name=ZERO dir=inout}
-B 5 -122.5 117.5 -117.5 122.5 {name=COMP dir=inout}
 B 5 117.5 -102.5 122.5 -97.5 {name=T1 dir=inout}
 B 5 117.5 -62.5 122.5 -57.5 {name=T2 dir=inout}
 B 5 117.5 -22.5 122.5 -17.5 {name=T3 dir=inout}
 B 5 117.5 17.5 122.5 22.5 {name=T4 dir=inout}
 B 5 117.5 57.5 122.5 62.5 {name=T5 dir=inout}
 B 5 117.5 97.5 122.5 102.5 {name=T6 dir=inout}
+B 5 -122.5 77.5 -117.5 82.5 {name=ZERO dir=inout}
+B 5 -122.5 117.5 -117.5 122.5 {name=COMP dir=inout}
 B 5 -2.5 -182.5 2.5 -177.5 {name=VCC dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=GND dir=inout}
 T {S1} -95 -126 0 0 0.2 0.2 {}

@@ -3,6 +3,7 @@
 from pencillayout import compose, draw, tech
 from pencillayout.compose import PAD, via, wire
 from pencillayout.primitives import guard_ring
+from pencillayout.primitives.cap_pair import cap_pair
 from pencillayout.primitives.hbt_pair import hbt_pair_cc
 from pencillayout.primitives.mos_mirror import mos_mirror
 from pencillayout.primitives.res_array import res_array
@@ -27,6 +28,10 @@ STRAP = 600
 # above meets no Metal3 of the pair
 CORE_BASE_LANDING = -2500
 CORE_COLLECTOR_LANDING = 18500
+# The loop's compensation: both capacitors of a pair in parallel from NG
+# to X, bottom plates on NG
+MILLER_SIDE = 11490
+
 # The PG line runs this far in from the right end of the fourth PTAT part's
 # gate track, inside the gate tracks of the other PTAT parts
 PG_INSET = 4800
@@ -56,6 +61,7 @@ def _parts(layout, name):
         "zero_cascode": nmos("zero_cascode", 1, 4, 5450, 2000, diode=False),
         "comp_sink": nmos("comp_sink", 1, 2, 1000, 2130, diode=False),
         "comp_cascode": nmos("comp_cascode", 1, 2, 2550, 2000, diode=False),
+        "miller": cap_pair(layout, f"{name}_miller", MILLER_SIDE, MILLER_SIDE),
     }
 
 
@@ -72,6 +78,7 @@ def logdet_bias(layout, name=NAME):
     _route_nmos(cell, placed, outer)
     _route_core(cell, placed)
     _route_lines(cell, placed)
+    _route_miller(cell, placed)
     _ground(cell, placed, outer)
 
     # draw the start-up pair beside the core pair, with CA and BA on PG, EA on X and side B on its ring
@@ -161,6 +168,10 @@ def _place(cell, parts):
     _, head = compose.port_from_corner(parts["core_res"], "A1", mirror=True)
     placed["core_res"] = compose.place(cell, parts["core_res"], mirror=True, right=well.right,
                                        bottom=core.port("EB")[1] - head)
+
+    # turn the compensation capacitors over under the core pair, bottom plates up
+    placed["miller"] = compose.place(cell, parts["miller"], mirror=True, left=core.bbox().left,
+                                     top=core.bbox().bottom - GAP)
     return placed
 
 
@@ -413,6 +424,26 @@ def _route_lines(cell, placed):
     _line(cell, _comp_x(placed), [(feed, "OUT"), (comp.port("OUT")[1], "Metal2")])
 
 
+def _route_miller(cell, placed):
+    core, miller = placed["core_pair"], placed["miller"]
+
+    # carry NG on down from the core pair's collector A to both bottom plates
+    collector = core.port("CA")
+    first, second = miller.port("BA"), miller.port("BB")
+    wire(cell, "Metal4", [(collector[0], collector[1]), (collector[0], first[1])])
+    wire(cell, "Metal4", [first[:2], second[:2]])
+    for plate in (first, second):
+        via(cell, plate[0], plate[1], "Metal2", "Metal4")
+
+    # carry X on down from the X line's landing on the bases to both top plates
+    x, y = core.trans.disp.x + CORE_BASE_LANDING, core.port("BB")[1]
+    first, second = miller.port("TA"), miller.port("TB")
+    via(cell, x, y, "Metal3", "Metal4")
+    wire(cell, "Metal4", [(x, y), (x, first[1]), second[:2]])
+    for plate in (first, second):
+        via(cell, plate[0], plate[1], "Metal2", "Metal4")
+
+
 def _ground(cell, placed, outer):
     def ring(name):
         return _ptap_ring(placed[name])
@@ -425,6 +456,7 @@ def _ground(cell, placed, outer):
     _strap(cell, ring("comp_cascode"), ring("comp_sink"), ring("comp_sink").top - STRAP)
     _strap(cell, ring("follower"), ring("comp_cascode"), ring("follower").top - STRAP)
     _strap_out(cell, ring("core_res"), outer, "right", ring("core_res").center().y)
-    core = ring("core_pair")
-    for x in (core.left + 2 * STRAP, core.center().x, core.right - 2 * STRAP):
-        _strap_out(cell, core, outer, "bottom", x)
+    core, miller = ring("core_pair"), ring("miller")
+    for x in (core.left + 2 * STRAP, core.center().x - 2 * STRAP, core.right - 2 * STRAP):
+        _strap(cell, core, miller, x)
+        _strap_out(cell, miller, outer, "bottom", x)
