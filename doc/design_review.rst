@@ -7,8 +7,8 @@ changed the locked specification, but no limit was eased. The table gives each
 finding with its failing case and key numbers, its severity, the fix, and the
 test or run that covers it. The sizing model, the successive-detection model
 and the conformance fit exist with their tests, and the covers that they carry
-have run in every CI run since. The detector cells, the startup bench and the
-trims are not built yet, so the other covers are planned. The last column names
+have run in every CI run since. The stage, tap and bias cells and the bias cell's startup bench are built;
+the top cell and the trims are not, so the other covers are planned. The last column names
 the row of the pending list that tracks the work still to do, or says that
 nothing is left. If you take up one of those steps, the cover column gives the
 test you must add with it.
@@ -45,7 +45,7 @@ test you must add with it.
      - high
      - The PTAT core was the only reference. After a trim at 27 C, a PTAT tap current moves the slope by -22% at -40 C and by 19% at 85 C, and a VBE/R current moves it by about 7% each way. The row allows 3%.
      - A zero-TC current sets the rectifier tails. It is VBE/R1 plus delta-VBE/R2, with both resistors in rppd and R1 near 5.2 R2.
-     - Planned. An own row at the schematic stage holds the slope at -40 C and 85 C within 2% of its 27 C value, and ``slope_after_trim`` runs at every corner.
+     - Run in CI: the bias cell's own row ``bias_ztc_drift`` holds each tap reference times an rppd resistance within 1% of its 27 C value at every corner, on the extracted cell (-0.24% to +0.12%). Planned: an own row at the schematic stage that holds the slope at -40 C and 85 C within 2% of its 27 C value, and ``slope_after_trim`` at every corner.
      - ``unbuilt:cell:logdet``, ``unbuilt:trim:slope_and_intercept``
    * - DR-5
      - high
@@ -57,8 +57,8 @@ test you must add with it.
      - high
      - Every bench started from ``.op``, which lands on the working point even without a start-up branch. A bare core held at zero current at the slow corner and -40 C stayed off for about 53 us, so a dead start-up branch would have passed every bench.
      - A startup bench holds the core at zero current with ``.ic``, ramps VCC and caps the time step. Two locked rows were added (``startup_time`` at most 5 us and ``startup_branch`` at most 1%), with a planted fault that leaves out the start-up branch.
-     - Planned. ``startup_time`` and ``startup_branch`` at every corner and temperature, and the ``startup_removed`` fault, which must fail ``startup_time``.
-     - ``logdet:spec:startup_time``, ``logdet:spec:startup_branch``, ``unbuilt:cell:logdet``, ``unbuilt:fault:startup_removed``
+     - Run in CI: the bias cell's startup bench at every corner and temperature, with the locked limits as the cell's own rows ``bias_startup_time`` (0.21 to 2.19 us) and ``bias_startup_branch`` (under 0.001%), and the ``startup_removed`` fault, which fails ``bias_startup_time``. Planned: ``startup_time`` and ``startup_branch`` on the top cell.
+     - ``logdet:spec:startup_time``, ``logdet:spec:startup_branch``, ``unbuilt:cell:logdet``
    * - DR-7
      - medium
      - The range was defined by a minimax line, which tilts to take in a compressed point at each end. On the three-stage 9.7 dB numpy model curve a minimax line credits 38 dB (the review gave 40 dB, and the project's fit finds 38) where the least-squares line, which gives the reported slope, allows 36 dB. Its slope was 3.6% to 5.4% off.
@@ -243,7 +243,7 @@ direction and found four faults. No limit was eased.
      - high
      - Counting every branch that the plan asks for (a reference for each stage tail through its replica, 0.75 mA with mirrors of ratio 4, the replica fold at 0.12 mA, zero-TC tap tails at the fast sheet), the buffered detector draws about 5.2 mA at the fast corner and 85 C against the 5 mA row, and the plain one 4.5 mA.
      - Every branch is budgeted at the fast corner, 85 C and 1.65 V before a stage is chosen. Higher mirror ratios, one reference for the followers, or followers only where they load cut the overhead.
-     - Run in CI: the sizing table carries every branch at the fast corner, 85 C and 1.65 V (4.40 mA for the plain chain with tail references at one eighth and tap references at one quarter), checked by hand in ``tests/test_sizing.py``. The study adds 0.66 mA for 50 uA followers, past the row. Planned: ``supply_current`` on the detector.
+     - Run in CI: the sizing table carries every branch at the fast corner, 85 C and 1.65 V (4.40 mA for the plain chain with tail references at one eighth and tap references at one quarter), checked by hand in ``tests/test_sizing.py``. The study adds 0.66 mA for 50 uA followers, past the row. Run once outside CI: the drawn bias cell and the extracted stage and tap tails give 4.24 mA at the fast corner, 85 C and 1.65 V with the fold still budgeted (detector sizing study, "The bias cell"). Planned: ``supply_current`` on the detector.
      - ``logdet:spec:supply_current``, ``unbuilt:cell:logdet``
    * - R4-2
      - high
@@ -261,5 +261,5 @@ direction and found four faults. No limit was eased.
      - low
      - The start-up time waits only for the stage tails, so a follower or tap tail that starts late passes.
      - The start-up time waits for the follower and tap tails too.
-     - Planned. ``startup_time`` and the ``startup_removed`` fault.
-     - ``logdet:spec:startup_time``, ``unbuilt:fault:startup_removed``
+     - Run in CI: the bias cell's startup bench waits for each of the five stage and six tap references, and the ``startup_removed`` fault fails it. There are no followers. Planned: ``startup_time`` on the top cell.
+     - ``logdet:spec:startup_time``

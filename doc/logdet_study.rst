@@ -565,6 +565,12 @@ study test files took 234 s in all (against about ten minutes before).
      - under 1 s
    * - windows of one design (``--windows``)
      - about 5 minutes, no ngspice
+   * - bias bench on the extracted bias cell
+     - about 1 s a run
+   * - bias startup bench on the extracted bias cell
+     - about 1.5 s a run
+   * - both bias benches at every corner and temperature, with 20 samples
+     - 14 s with eight cores
 
 The stage cell as drawn
 -----------------------
@@ -802,6 +808,271 @@ the row, by 2.8 to 7.6 dB (least margin -7.55 dB at slow and -40 C), as the droo
 6 GHz slope is 1.00 to 1.07 times the 1 GHz slope, and the largest 6 GHz
 reading error against the 1 GHz line is -4.7 to -9.3 dB.
 
+
+The bias cell
+-------------
+
+``logdet_bias`` makes every reference current of the detector from one PTAT
+core and one VBE loop. The core is an ``hbt_pair_cc_r8`` (QC1 of one unit and
+QC8 of eight) with an rppd resistor of two 1 um by 7.45 um strips in series
+under QC8, and sg13_lv_pmos mirrors of 3 um gates. The diode on QC8's side
+(PG) sets the PTAT line, and the core branch of 14 uA at 27 C is VT ln 8 over
+the resistor. QC1's collector (NG) is the loop's sense node. It drives a
+follower whose source sits on the zero-TC diode (ZN), and the follower's drain
+current is mirrored by the PD line into X, which holds the bases of QC1 and
+QC8 and the top of R1 (eight 0.5 um by 16.8 um strips). The loop settles
+where QC1 carries the core current, so X is the VBE of QC1 and the PD line
+carries VBE over R1, 10.6 uA at 27 C.
+
+Each tap reference is the sum of a PTAT part from the PG line (a 1 um by
+5 um pair of fingers, 4.7 uA) and a VBE part from the PD line. The zero-TC
+diode ZN carries the same sum, and ZERO and the sink half of COMP are copies
+of ZN under cascodes whose gates sit on NG. The cascodes hold the copies'
+drains at the diode's voltage: ZN runs near the threshold, and without them
+ZERO came out 13% to 16% high at 1.3 V of drain. COMP is a PTAT source of two core
+units less a zero-TC sink of the same size at 27 C. A start-up device (one
+side of an ``hbt_pair_cc_x1``, base and collector on PG, emitter on X) conducts
+only while the core is off. Running, the core holds PG within 0.3 V of X,
+where the device carries under a nanoampere. Two
+cap_cmim of 0.2 pF from NG to X, bottom plates on NG, keep the loop steady.
+
+The R1 to core resistor ratio is set for the zero-TC figure, the tap
+reference times an rppd resistance, not for a flat current. The slope is the
+tap current times the rppd output resistor, so a flat product gives a flat
+slope, and the current itself then falls by about 1% from -40 C to 85 C.
+
+The cell is 104.32 um by 115.38 um (12,036 um2), of which the compensation
+capacitors take the bottom 18 um.
+
+Ports
+~~~~~
+
+Currents at the typical corner and 27 C on the extracted cell, with each port
+held where the ``bias`` bench holds it (``signoff sim signoff/logdet.toml bias
+bias_startup`` on a32fc43).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - current at 27 C
+     - kind
+     - held at
+   * - S1 to S5
+     - out of the cell
+     - 56.10 uA each
+     - PTAT, a quarter of which is the core branch
+     - a 16 um by 2 um diode, as the stage's tail mirror reference
+   * - T1 to T6
+     - out of the cell
+     - 15.34 uA each
+     - zero-TC against rppd
+     - a 2 um by 5 um diode, as the tap's tail mirror reference
+   * - ZERO
+     - into the cell
+     - 123.3 uA
+     - zero-TC, eight times ZN
+     - 0.2 V below VCC
+   * - COMP
+     - out of the cell
+     - -0.16 uA (-6.2 uA at -40 C, +5.2 uA at 85 C)
+     - PTAT source less zero-TC sink, each about 28 uA
+     - 0.8 V
+   * - VCC
+     - into the cell
+     - 454 uA, the references included
+     - supply
+     -
+   * - GND
+     -
+     -
+     - ground, substrate and the outer ring
+     -
+
+Rows
+~~~~
+
+The rows hold on the extracted cell at every corner and temperature. Each
+cell gives -40, 27 and 85 C. Where a figure is printed once for each
+reference, the range over the references is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``bias_ptat`` (27 C)
+     - 49.5 to 63.6 uA
+     - 56.10
+     - 50.67
+     - 62.45
+   * - ``bias_ptat_ratio``
+     - -1 to 1%
+     - -0.06 / 0 / -0.11
+     - -0.11 / 0 / -0.14
+     - -0.01 / 0 / -0.13
+   * - ``bias_ztc_drift``
+     - -1 to 1%
+     - -0.14 to 0.00 / 0 / -0.15 to 0.02
+     - -0.23 to -0.05 / 0 / -0.06 to 0.12
+     - -0.04 to 0.06 / 0 / -0.24 to -0.09
+   * - ``bias_supply``
+     - -1 to 1%
+     - 0 / 0 / 0
+     - -0.72 to 0.25 / -0.65 to 0.11 / -0.64 to 0.01
+     - -0.20 to 0.43 / -0.12 to 0.37 / -0.06 to 0.34
+   * - ``bias_comp_supply``
+     - -1 to 1 uA
+     - 0 / 0 / 0
+     - -0.27 / -0.27 / -0.29
+     - 0.22 / 0.22 / 0.22
+   * - ``bias_comp_27c`` (27 C)
+     - -1.5 to 1.5 uA
+     - -0.16
+     - 0.18
+     - -0.81
+   * - ``bias_startup_time``
+     - at most 5 us
+     - 1.11 to 1.27 / 0.48 to 0.65 / 0.37 to 0.49
+     - 2.02 to 2.19 / 0.89 to 1.08 / 0.67 to 0.79
+     - 0.58 to 0.73 / 0.25 to 0.42 / 0.21 to 0.33
+   * - ``bias_startup_branch``
+     - at most 1%
+     - under 0.00002% at every point
+     - 0.0002% at 85 C
+     - 0.0005% at 85 C
+
+``bias_stage_match`` takes 20 samples at the typical corner and 27 C: the
+five stage references lay within -0.26% and +0.28% of their mean, against
+1%. 200 samples with seed 4242 (``signoff sim signoff/logdet.toml bias
+--corner tt --samples 200 --seed 4242``) all converged and gave -0.38% to
++0.52%. The same 200 samples show what the match does not. The stage
+reference at 27 C ran from 45.4 to 63.5 uA (sigma 2.98 uA, 5.3%), because the
+kit gives each npn13G2 a large area mismatch and the core's VT ln 8 follows it.
+Every stage tail follows its reference, so the stage gain moves with it, and
+the trims must take this up. The tap references ran from 14.2 to 16.2 uA
+(sigma 0.31 uA) and COMP at 27 C from -3.4 to +2.6 uA (sigma 1.0 uA).
+
+Start-up
+~~~~~~~~
+
+``benches/bias_startup.sp`` holds X, PG, NG, PD and ZN at zero with ``.ic``,
+ramps VCC in 1 us with the time step capped at 100 ns, and runs to 10 us. It
+prints, for each stage and tap reference, the time after the ramp at which
+that reference last stood 10% or more from its value at 10 us. A reference
+that ends under 1 uA counts as never started (9 us). The start-up device's
+current can't be probed in the extracted netlist, so a copy of it in the
+bench is driven with the voltage from PG to X. With gear integration and a
+relative tolerance of 1e-4 every run of the cell, and of its schematic
+without the start-up pair, finished.
+At the trapezoidal default one run of the schematic at tt and -40 C stopped
+on a time step too small in the start-up device.
+
+The fault ``startup_removed`` leaves the start-up pair out of the layout and
+its devices out of the schematic. On the schematic no reference then
+settled within the run at any of the nine points. The core stayed off,
+except at the fast corner and 85 C, where it began to turn on near the end. ``signoff run
+signoff/logdet.toml`` reported the fault caught.
+
+The loop rang without the compensation capacitors. With a 50 mV step on VCC
+the extracted cell oscillated at about 25 MHz, steadily at the slow corner
+and -40 C and growing at the fast corner and 85 C, and at tt and 27 C the
+start-up run never settled. With the two capacitors the largest excursion of
+X in successive 50 ns windows after the step fell from 4.1 mV to 0.04 mV at
+the slow corner and -40 C, and more quickly at tt and at the fast corner. At
+the schematic, 0.5 pF from NG to X still settled with 0.5 pF more on X, and
+0.2 pF did not.
+
+Crossings
+~~~~~~~~~
+
+``signoff/bias_study.toml`` adds four corners outside CI: fast and hot at
+1.35 V (``fast_low``), slow and cold at 1.65 V (``slow_high``), and fast HBTs
+and MOS against slow rppd and cap_cmim and the reverse at 1.5 V
+(``fast_hbt``, ``slow_hbt``). ``signoff sim signoff/bias_study.toml
+bias_startup bias --corner slow,fast_low,slow_high,fast_hbt,slow_hbt --at
+temp=-40,85`` on a32fc43 gave a start-up time of 0.31 to 2.19 us (the
+longest at the slow corner and -40 C) and a start-up branch under 0.0003%
+everywhere. The bias rows would hold at the crossings too: the PTAT ratio
+error lay within -0.18% and +0.03%, the zero-TC drift within -0.42% and
++0.28%, the supply change within -0.72% and +0.52%, COMP's supply change
+within -0.33 and +0.20 uA, and COMP at 27 C within -1.32 and +0.64 uA (the
+least margin, at ``fast_low``).
+
+Hand checks
+~~~~~~~~~~~
+
+``tests/test_bias_hand.py`` extracts the cell and checks two figures by hand
+at the typical corner. The core branch, a quarter of a stage reference, was
+14.02 uA against 13.89 uA from VT ln 8 over the extracted core resistor
+(3,968 ohm), with the model's forward ideality of 1.018 and the single unit's
+emitter resistance taken in. Bare VT ln 8 over the resistor is 13.55 uA. From
+27 C to 85 C the tap reference fell by 0.152 uA, against 0.104 uA from the
+sum of its parts: the PTAT part, 0.338 of the core branch, rose by 0.908 uA,
+and the VBE part, V(X) over the extracted R1, fell by 1.013 uA.
+
+Supply current by branch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's supply current at the fast corner, 85 C and 1.65 V, with the
+bias cell and the stage and tap tails from their extracted cells, and the
+summing node's branches still from the sizing budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current
+     - basis
+   * - stage tails
+     - 2.985 mA
+     - eight times a 74.4 uA stage reference, 0.23% high (``stage_tail`` at fast and 85 C)
+   * - stage references
+     - 0.372 mA
+     - five outputs of the bias cell
+   * - tap tails
+     - 0.411 mA
+     - four times a 16.9 uA tap reference, 1.5% high (``tap_tail`` at fast and 85 C)
+   * - tap references
+     - 0.101 mA
+     - six outputs of the bias cell
+   * - bias cell's own branches
+     - 0.101 mA
+     - core, VBE loop, ZN and COMP's PTAT half: the cell's 574.7 uA less its stage and tap references
+   * - fold standing current
+     - 0.133 mA
+     - sizing budget
+   * - replica fold
+     - 0.133 mA
+     - sizing budget; ZERO (134.7 uA) sinks from it and has no branch of its own
+   * - total
+     - 4.24 mA
+     - 3.31 mA at tt, 27 C and 1.5 V by the same count
+
+The total holds the 5 mA row with 0.76 mA to spare, 0.16 mA more than the
+sizing budget's, because the drawn core and loop take 0.10 mA where the budget
+allowed 0.18 mA and ZERO sinks from the replica fold. The fold is still an
+estimate.
+
+Choices that were tried
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At the schematic, before the layout:
+
+* Tap references mirrored once more, through a zero-TC PMOS diode fed from
+  ZN, moved by -3.7% and +2.9% between the corner's supply and 1.5 V, against
+  -0.1% to -0.4% when each reference sums its two parts straight from the PG
+  and PD lines. The summed references also save two 15 uA branches.
+* PMOS mirrors of 1 um gates let the stage references move by -1.6% and
+  +1.1% with the supply, 2 um gates by -0.9% and +0.6%, 3 um gates by -0.7%
+  and +0.4%, and 4 um gates by -0.6% and +0.3%. 3 um was kept for the area.
+* The follower with its source on ground left QC1's collector 0.3 to 0.4 V
+  below its base. On ZN it sits 0.05 to 0.15 V above it at the three corners.
+
 Not done
 --------
 
@@ -810,7 +1081,8 @@ Not done
 * No transient of a buffered or six-stage chain was run, and the buffered
   comparison of the old study was not repeated with the new capacitance.
 * The 0.2 pF common-mode capacitor was tried only at the typical corner.
-* The references, the fold and the summing mirror are budgets. Ideal sources
-  stood in for them in every simulation.
+* The fold and the summing mirror are budgets. Ideal sources stood in for
+  them and for the references in every chain simulation; the bias cell was
+  not run with the chain.
 * The buffered stage was tried only with ideal sinks and no follower layout,
   and its noise and chain transient were not run.

@@ -72,6 +72,8 @@ Each bench is an ngspice deck in `benches/` that `signoff` runs on the extracted
 | `rect_share.sp` | `hbt_rect_x4` | share of the tail that A and B carry with every base at one level |
 | `stage.sp` | `logdet_stage`, `logdet_tap` | gain at 1 GHz and droop to 6 GHz of a stage loaded by a second stage and the taps, and its tail current against eight times its reference |
 | `tap_current.sp` | `logdet_tap` | current into SUM at rest and with a large input, the share of the tail, and the tail against four times its reference |
+| `bias.sp` | `logdet_bias` | each reference current at 27 C, its drift to the run's temperature (the PTAT references against T, the zero-TC ones times an rppd resistance), its change between the corner's supply and 1.5 V, and the stage references' match |
+| `bias_startup.sp` | `logdet_bias` | time for each stage and tap reference to settle after a 1 us supply ramp from the held zero-current state, and the start-up device's current after start |
 
 The `ballast_share` row is the specification's, in the locked `signoff/primitives.limits.toml`. Every other row is the project's own, with its reason beside it in `signoff/primitives.toml`.
 
@@ -79,7 +81,7 @@ The lone guard rings are not through LVS, because `signoff` refuses a schematic 
 
 ## Detector study
 
-Three of the detector's cells are drawn, in `signoff/logdet.toml`: the limiting stage `logdet_stage`, the rectifier tap `logdet_tap` and the bias cell `logdet_bias`, each built only of primitives. The stage and the tap have own rows on their extracted netlists (`benches/stage.sp` and `benches/tap_current.sp`), and the bias cell has none there yet. The stage's droop from 1 to 6 GHz is far outside the window that the intercept shift row asks of it, and `signoff/pending` holds that row. The top cell is not drawn yet. `doc/logdet_study.rst` gives the limiting chain, how it was found, and the stage as drawn. `python3 -m pencillayout.logdet.sizing --table` writes the sizing table `pencillayout/logdet/sizing_table.txt` from the npn13G2 table, which `python3 -m pencillayout.logdet.characterise` writes. `python3 -m pencillayout.measure.conformance CURVE.csv` fits a swept curve with the header `pin_dbm,vout_v,idd_ma` and prints the conformance figures, and `--pair CURVE_1GHZ.csv CURVE_6GHZ.csv` prints the intercept shift. The cross-checks of the sizing model against ngspice run in `tests/test_sizing.py`, and they take about four minutes of the pytest run.
+Three of the detector's cells are drawn, in `signoff/logdet.toml`: the limiting stage `logdet_stage`, the rectifier tap `logdet_tap` and the bias cell `logdet_bias`, each built only of primitives. Each has own rows on its extracted netlist (`benches/stage.sp`, `benches/tap_current.sp`, `benches/bias.sp` and `benches/bias_startup.sp`), and the bias cell carries the locked start-up limits until the top cell exists. `signoff/bias_study.toml` runs the bias benches at the crossings, outside CI. The stage's droop from 1 to 6 GHz is far outside the window that the intercept shift row asks of it, and `signoff/pending` holds that row. The top cell is not drawn yet. `doc/logdet_study.rst` gives the limiting chain, how it was found, the stage as drawn and the bias cell. `python3 -m pencillayout.logdet.sizing --table` writes the sizing table `pencillayout/logdet/sizing_table.txt` from the npn13G2 table, which `python3 -m pencillayout.logdet.characterise` writes. `python3 -m pencillayout.measure.conformance CURVE.csv` fits a swept curve with the header `pin_dbm,vout_v,idd_ma` and prints the conformance figures, and `--pair CURVE_1GHZ.csv CURVE_6GHZ.csv` prints the intercept shift. The cross-checks of the sizing model against ngspice run in `tests/test_sizing.py`, and they take about four minutes of the pytest run.
 
 ## Layout of the repository
 
