@@ -841,6 +841,11 @@ reference times an rppd resistance, not for a flat current. The slope is the
 tap current times the rppd output resistor, so a flat product gives a flat
 slope, and the current itself then falls by about 1% from -40 C to 85 C.
 
+The supply must stay above about 1.25 V. At the slow corner and -40 C the
+stage and tap references of the extracted cell hold within 1% of their
+1.35 V values down to 1.25 V, and at 1.2 V the stage references are 8.8%
+low (one ngspice run of the ``bias`` bench's loads, stepped down in 50 mV).
+
 The cell is 104.32 um by 115.38 um (12,036 um2), of which the compensation
 capacitors take the bottom 18 um.
 
