@@ -1,16 +1,13 @@
 """Bias cell against hand calculations on its extracted netlist."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
+import extraction
 from pencillayout.logdet import spice
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 # the kit's npn13G2 model card: forward ideality and the emitter resistance of one unit
 IDEALITY = 1.018
@@ -24,13 +21,7 @@ def thermal_voltage(celsius):
 
 @pytest.fixture(scope="module")
 def extracted():
-    program = shutil.which("signoff")
-    assert program, "signoff is not on PATH"
-    print("extracting logdet_bias")
-    result = subprocess.run([program, "extract", "signoff/logdet.toml", "logdet_bias"], cwd=REPO,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return os.path.join(REPO, "build", "extracted", "logdet_bias.spice")
+    return extraction.extract("logdet", "logdet_bias")
 
 
 def resistor_chain(path, start):
@@ -76,22 +67,16 @@ XLT1 LT1 LT1 0 0 sg13_lv_nmos w=2u l=5u ng=2 m=1
 VZERO ZERO 0 {{vdd-0.2}}
 VCOMP COMP 0 0.8
 .control
-option temp = 27
-op
-let value = 1e6 * i(vs1)
-echo "stage_27_ua = $&value"
-let value = 1e6 * i(vt1)
-echo "tap_27_ua = $&value"
-let value = v(xb.x)
-echo "x_27_v = $&value"
-option temp = 85
-op
-let value = 1e6 * i(vs1)
-echo "stage_85_ua = $&value"
-let value = 1e6 * i(vt1)
-echo "tap_85_ua = $&value"
-let value = v(xb.x)
-echo "x_85_v = $&value"
+foreach celsius 27 85
+  option temp = $celsius
+  op
+  let value = 1e6 * i(vs1)
+  echo "stage_ua_$celsius = $&value"
+  let value = 1e6 * i(vt1)
+  echo "tap_ua_$celsius = $&value"
+  let value = v(xb.x)
+  echo "x_v_$celsius = $&value"
+end
 .endc
 .end
 """
@@ -113,7 +98,7 @@ def test_core_current_against_vt_ln8(extracted, probed):
     ohms = chain_ohms(chain, "E8", 27)
     plain = 1e6 * thermal_voltage(27) * math.log(8) / ohms
     hand = 1e6 * IDEALITY * thermal_voltage(27) * math.log(8) / (ohms - EMITTER_OHM * 7 / 8)
-    core = probed["stage_27_ua"] / 4
+    core = probed["stage_ua_27"] / 4
     print(f"core resistor: {len(chain)} strips, {ohms:.1f} ohm; VT ln 8 over it {plain:.3f} uA, "
           f"with ideality and emitter resistance {hand:.3f} uA; core from the stage reference {core:.3f} uA")
     assert core == pytest.approx(hand, rel=0.015)
@@ -125,14 +110,14 @@ def test_zero_tc_slope_against_its_two_parts(extracted, probed):
     # the two parts' changes must add up to the tap reference's change.
     chain = resistor_chain(extracted, "X")
     room, hot = chain_ohms(chain, "X", 27), chain_ohms(chain, "X", 85)
-    vbe_room = 1e6 * probed["x_27_v"] / room
-    vbe_hot = 1e6 * probed["x_85_v"] / hot
-    core_room, core_hot = probed["stage_27_ua"] / 4, probed["stage_85_ua"] / 4
-    share = (probed["tap_27_ua"] - vbe_room) / core_room
+    vbe_room = 1e6 * probed["x_v_27"] / room
+    vbe_hot = 1e6 * probed["x_v_85"] / hot
+    core_room, core_hot = probed["stage_ua_27"] / 4, probed["stage_ua_85"] / 4
+    share = (probed["tap_ua_27"] - vbe_room) / core_room
     ptat_change = share * (core_hot - core_room)
     vbe_change = vbe_hot - vbe_room
     hand = ptat_change + vbe_change
-    bench = probed["tap_85_ua"] - probed["tap_27_ua"]
+    bench = probed["tap_ua_85"] - probed["tap_ua_27"]
     print(f"R1 {room:.0f} ohm at 27 C, {hot:.0f} ohm at 85 C; PTAT share {share:.4f} of the core branch; "
           f"from 27 to 85 C: PTAT part {ptat_change:+.4f} uA, VBE part {vbe_change:+.4f} uA, "
           f"sum {hand:+.4f} uA, tap reference {bench:+.4f} uA")

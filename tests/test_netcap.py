@@ -1,12 +1,12 @@
 """Net capacitance read from extracted netlists."""
 
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
+import extraction
 from pencillayout.logdet import spice
 from pencillayout.measure import netcap
 
@@ -123,13 +123,7 @@ echo "ba_ff = $&c"
 
 @pytest.fixture(scope="module")
 def extracted_rect():
-    program = shutil.which("signoff")
-    assert program, "signoff is not on PATH"
-    print("extracting hbt_rect_x4")
-    result = subprocess.run([program, "extract", "signoff/primitives.toml", "hbt_rect_x4"], cwd=REPO,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    path = os.path.join(REPO, "build", "extracted", "hbt_rect_x4.spice")
+    path = extraction.extract("primitives", "hbt_rect_x4")
     assert os.path.isfile(path)
     return path
 

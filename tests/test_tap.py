@@ -3,12 +3,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
+import extraction
 import schematic_bench
 from pencillayout import compose, tech
 from pencillayout.logdet import spice, tap
@@ -244,13 +243,7 @@ def test_saturated_against_hand(bench, figure):
 
 @pytest.fixture(scope="module")
 def extracted_tap():
-    program = shutil.which("signoff")
-    assert program, "signoff is not on PATH"
-    print("extracting logdet_tap")
-    result = subprocess.run([program, "extract", "signoff/logdet.toml", "logdet_tap"], cwd=REPO,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return os.path.join(REPO, "build", "extracted", "logdet_tap.spice")
+    return extraction.extract("logdet", "logdet_tap")
 
 
 def input_capacitance(extracted_tap):

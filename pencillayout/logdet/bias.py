@@ -179,17 +179,6 @@ def _pg_x(placed):
     return placed["ptat_4"].track("G").right - PG_INSET
 
 
-def _strap(cell, first, second, along):
-    """Metal1 strap between two rings, over the whole band of each, at `along` on the other axis."""
-    half = STRAP // 2
-    if first.right < second.left or second.right < first.left:
-        left, right = sorted((first, second), key=lambda box: box.left)
-        draw.box(cell, tech.METAL1, left.right - RING_BAND, along - half, right.left + RING_BAND, along + half)
-    else:
-        low, high = sorted((first, second), key=lambda box: box.bottom)
-        draw.box(cell, tech.METAL1, along - half, low.top - RING_BAND, along + half, high.bottom + RING_BAND)
-
-
 def _strap_out(cell, ring, outer, side, along):
     """Metal1 strap from a ring inside the outer ring to its nearest side."""
     half = STRAP // 2
@@ -237,9 +226,9 @@ def _route_pmos(cell, placed, outer):
             ("ptat_4", "core_mirror"), ("stage_2", "feed")]
     for left, right in rows:
         first, second = _ntap_ring(placed[left]), _ntap_ring(placed[right])
-        _strap(cell, first, second, max(first.bottom, second.bottom) + 2 * STRAP)
+        guard_ring.strap(cell, first, second, max(first.bottom, second.bottom) + 2 * STRAP, STRAP)
     for (upper, _), (lower, _) in zip(rows, rows[1:]):
-        _strap(cell, _ntap_ring(placed[upper]), _ntap_ring(placed[lower]), 4 * STRAP)
+        guard_ring.strap(cell, _ntap_ring(placed[upper]), _ntap_ring(placed[lower]), 4 * STRAP, STRAP)
 
     # bring VCC up from the top ring to the top edge on Metal2
     ring = _ntap_ring(placed["ptat_1"])
@@ -451,12 +440,12 @@ def _ground(cell, placed, outer):
     # strap every ptap ring to the outer ring, directly or through its neighbour
     _strap_out(cell, ring("r1"), outer, "left", ring("r1").center().y)
     _strap_out(cell, ring("zero"), outer, "left", ring("zero").center().y)
-    _strap(cell, ring("zero"), ring("zero_cascode"), ring("zero").center().y)
+    guard_ring.strap(cell, ring("zero"), ring("zero_cascode"), ring("zero").center().y, STRAP)
     _strap_out(cell, ring("comp_sink"), outer, "right", ring("comp_sink").center().y)
-    _strap(cell, ring("comp_cascode"), ring("comp_sink"), ring("comp_sink").top - STRAP)
-    _strap(cell, ring("follower"), ring("comp_cascode"), ring("follower").top - STRAP)
+    guard_ring.strap(cell, ring("comp_cascode"), ring("comp_sink"), ring("comp_sink").top - STRAP, STRAP)
+    guard_ring.strap(cell, ring("follower"), ring("comp_cascode"), ring("follower").top - STRAP, STRAP)
     _strap_out(cell, ring("core_res"), outer, "right", ring("core_res").center().y)
     core, miller = ring("core_pair"), ring("miller")
     for x in (core.left + 2 * STRAP, core.center().x - 2 * STRAP, core.right - 2 * STRAP):
-        _strap(cell, core, miller, x)
+        guard_ring.strap(cell, core, miller, x, STRAP)
         _strap_out(cell, miller, outer, "bottom", x)

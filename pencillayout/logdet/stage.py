@@ -27,11 +27,6 @@ UNIT_STRIP_REACH = 2400
 # the metal space to the emitter pad next to it
 PAD_ON_STRIP = (400, 240)
 
-# Magic's extraction of a stage did not finish (over 10 minutes) while a
-# Metal1 edge ended inside a ring's band, across its contacts, so every
-# strap covers the whole band of each ring it meets.
-RING_BAND = guard_ring.RING_WIDTH
-
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing_table.txt")
 
 # Drawn choices that the sizing table leaves to the cell: the tail mirror of
@@ -273,28 +268,17 @@ def _strip_via(cell, x, y, size):
 
 
 
-def _strap(cell, first, second, along):
-    """Metal1 strap across the gap between two ring boxes, at `along` on the other axis."""
-    half = WIRE // 2
-    if first.right < second.left or second.right < first.left:
-        left, right = sorted((first, second), key=lambda box: box.left)
-        draw.box(cell, tech.METAL1, left.right - RING_BAND, along - half, right.left + RING_BAND, along + half)
-    else:
-        low, high = sorted((first, second), key=lambda box: box.bottom)
-        draw.box(cell, tech.METAL1, along - half, low.top - RING_BAND, along + half, high.bottom + RING_BAND)
-
-
 def _ground(cell, placed):
     boxes = {name: item.bbox() for name, item in placed.items()}
     caps, pair = boxes["caps"], boxes["pair"]
-    _strap(cell, boxes["bias_a"], caps, caps.top - 2 * GAP)
-    _strap(cell, boxes["bias_b"], caps, caps.top - 2 * GAP)
-    _strap(cell, caps, pair, caps.left + 2 * GAP)
-    _strap(cell, caps, pair, caps.right - 2 * GAP)
-    _strap(cell, pair, boxes["loads"], boxes["loads"].left + GAP)
-    _strap(cell, boxes["degen"], pair, pair.top - 2 * GAP)
-    _strap(cell, boxes["tail"], boxes["degen"], boxes["degen"].top - GAP)
-    _strap(cell, boxes["tail"], boxes["bias_a"], boxes["bias_a"].top - 2 * GAP)
+    guard_ring.strap(cell, boxes["bias_a"], caps, caps.top - 2 * GAP, WIRE)
+    guard_ring.strap(cell, boxes["bias_b"], caps, caps.top - 2 * GAP, WIRE)
+    guard_ring.strap(cell, caps, pair, caps.left + 2 * GAP, WIRE)
+    guard_ring.strap(cell, caps, pair, caps.right - 2 * GAP, WIRE)
+    guard_ring.strap(cell, pair, boxes["loads"], boxes["loads"].left + GAP, WIRE)
+    guard_ring.strap(cell, boxes["degen"], pair, pair.top - 2 * GAP, WIRE)
+    guard_ring.strap(cell, boxes["tail"], boxes["degen"], boxes["degen"].top - GAP, WIRE)
+    guard_ring.strap(cell, boxes["tail"], boxes["bias_a"], boxes["bias_a"].top - 2 * GAP, WIRE)
 
     # the degeneration array's spare strip, both ends on its ring
     degen = placed["degen"]

@@ -68,6 +68,21 @@ def add_ring(cell, inner, port="SUB", ring_width=RING_WIDTH, tap="p"):
     return outer
 
 
+def strap(cell, first, second, along, width):
+    """Metal1 strap across the gap between two ring boxes, over the whole band of each, at `along` on the other axis.
+
+    Magic's extraction of a stage did not finish in 10 minutes while a Metal1
+    edge ended inside a ring's band of contacts, so the strap covers the band.
+    """
+    half = width // 2
+    if first.right < second.left or second.right < first.left:
+        left, right = sorted((first, second), key=lambda box: box.left)
+        draw.box(cell, tech.METAL1, left.right - RING_WIDTH, along - half, right.left + RING_WIDTH, along + half)
+    else:
+        low, high = sorted((first, second), key=lambda box: box.bottom)
+        draw.box(cell, tech.METAL1, along - half, low.top - RING_WIDTH, along + half, high.bottom + RING_WIDTH)
+
+
 def ring_around(cell, clearance, contents=None, **options):
     """Draw a ring `clearance` nm clear of everything in the cell, or of `contents`."""
     contents = cell.bbox() if contents is None else contents
