@@ -26,9 +26,11 @@ XLT3 LT3 LT3 0 0 sg13_lv_nmos w=2u l=5u ng=2 m=1
 XLT4 LT4 LT4 0 0 sg13_lv_nmos w=2u l=5u ng=2 m=1
 XLT5 LT5 LT5 0 0 sg13_lv_nmos w=2u l=5u ng=2 m=1
 XLT6 LT6 LT6 0 0 sg13_lv_nmos w=2u l=5u ng=2 m=1
-EZERO ZH 0 VCC 0 1
-VZOFF ZH ZERO 0.2
-VCOMP COMP 0 0.8
+
+* ZERO and COMP follow the ramp, so that neither stands below ground or
+* above the supply while it rises
+BZERO ZERO 0 V = max(v(vcc) - 0.2, 0)
+VCOMP COMP 0 PWL(0 0 1u 0.8)
 
 * The start-up device's own current can't be probed on an extracted
 * netlist, so a copy of it in the bench is driven with the voltage from PG
@@ -40,8 +42,10 @@ XQCOPY CB CB 0 0 npn13G2 Nx=1
 * the core and its loop held at zero current
 .ic v(xb.x)=0 v(xb.pg)=0 v(xb.ng)=0 v(xb.pd)=0 v(xb.zn)=0
 
-* The VBIC start-up device stopped one transient at tt and -40 C on a time
-* step too small with the default trapezoidal integration
+* Runs stopped on a time step too small in the VBIC start-up device: one at
+* tt and -40 C with trapezoidal integration, and one at the slow corner and
+* -40 C with gear once the loop's capacitors were in. Gear with a relative
+* tolerance of 1e-4 finished every run.
 .option method=gear reltol=1e-4
 
 .control

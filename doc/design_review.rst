@@ -57,7 +57,7 @@ test you must add with it.
      - high
      - Every bench started from ``.op``, which lands on the working point even without a start-up branch. A bare core held at zero current at the slow corner and -40 C stayed off for about 53 us, so a dead start-up branch would have passed every bench.
      - A startup bench holds the core at zero current with ``.ic``, ramps VCC and caps the time step. Two locked rows were added (``startup_time`` at most 5 us and ``startup_branch`` at most 1%), with a planted fault that leaves out the start-up branch.
-     - Run in CI: the bias cell's startup bench at every corner and temperature, with the locked limits as the cell's own rows ``bias_startup_time`` (0.21 to 2.19 us) and ``bias_startup_branch`` (under 0.001%), and the ``startup_removed`` fault, which fails ``bias_startup_time``. Planned: ``startup_time`` and ``startup_branch`` on the top cell.
+     - Run in CI: the bias cell's startup bench at every corner and temperature, with the locked limits as the cell's own rows ``bias_startup_time`` (0.23 to 2.21 us) and ``bias_startup_branch`` (under 0.001%), and the ``startup_removed`` fault, which fails ``bias_startup_time``. Planned: ``startup_time`` and ``startup_branch`` on the top cell.
      - ``logdet:spec:startup_time``, ``logdet:spec:startup_branch``, ``unbuilt:cell:logdet``
    * - DR-7
      - medium

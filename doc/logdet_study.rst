@@ -854,7 +854,8 @@ Ports
 
 Currents at the typical corner and 27 C on the extracted cell, with each port
 held where the ``bias`` bench holds it (``signoff sim signoff/logdet.toml bias
-bias_startup`` on a32fc43).
+bias_startup``: the ``bias`` rows on a32fc43 and 3f46718, the start-up rows on
+the start-up bench whose ZERO and COMP follow the ramp).
 
 .. list-table::
    :header-rows: 1
@@ -942,9 +943,9 @@ reference, the range over the references is given.
      - -0.81
    * - ``bias_startup_time``
      - at most 5 us
-     - 1.11 to 1.27 / 0.48 to 0.65 / 0.37 to 0.49
-     - 2.02 to 2.19 / 0.89 to 1.08 / 0.67 to 0.79
-     - 0.58 to 0.73 / 0.25 to 0.42 / 0.21 to 0.33
+     - 1.13 to 1.29 / 0.50 to 0.67 / 0.40 to 0.51
+     - 2.04 to 2.21 / 0.91 to 1.10 / 0.71 to 0.83
+     - 0.59 to 0.73 / 0.26 to 0.43 / 0.23 to 0.34
    * - ``bias_startup_branch``
      - at most 1%
      - under 0.00002% at every point
@@ -966,7 +967,8 @@ Start-up
 ~~~~~~~~
 
 ``benches/bias_startup.sp`` holds X, PG, NG, PD and ZN at zero with ``.ic``,
-ramps VCC in 1 us with the time step capped at 100 ns, and runs to 10 us. It
+ramps VCC in 1 us with the time step capped at 100 ns, and runs to 10 us.
+ZERO and COMP follow the ramp. It
 prints, for each stage and tap reference, the time after the ramp at which
 that reference last stood 10% or more from its value at 10 us. A reference
 that ends under 1 uA counts as never started (9 us). The start-up device's
@@ -981,7 +983,8 @@ The fault ``startup_removed`` leaves the start-up pair out of the layout and
 its devices out of the schematic. On the schematic no reference then
 settled within the run at any of the nine points. The core stayed off,
 except at the fast corner and 85 C, where it began to turn on near the end. ``signoff run
-signoff/logdet.toml`` reported the fault caught.
+signoff/logdet.toml --only faults`` reported the fault caught on the
+extracted cell, with 9 us at every corner and temperature.
 
 The loop rang without the compensation capacitors. With a 50 mV step on VCC
 the extracted cell oscillated at about 25 MHz, steadily at the slow corner
@@ -1000,9 +1003,9 @@ Crossings
 and MOS against slow rppd and cap_cmim and the reverse at 1.5 V
 (``fast_hbt``, ``slow_hbt``). ``signoff sim signoff/bias_study.toml
 bias_startup bias --corner slow,fast_low,slow_high,fast_hbt,slow_hbt --at
-temp=-40,85`` on a32fc43 gave a start-up time of 0.31 to 2.19 us (the
-longest at the slow corner and -40 C) and a start-up branch under 0.0003%
-everywhere. The bias rows would hold at the crossings too: the PTAT ratio
+temp=-40,85`` on a32fc43 gave a start-up time of 0.33 to 2.21 us (the
+longest at the slow corner and -40 C, with the start-up bench as committed)
+and a start-up branch under 0.0003% everywhere. The bias rows would hold at the crossings too: the PTAT ratio
 error lay within -0.18% and +0.03%, the zero-TC drift within -0.42% and
 +0.28%, the supply change within -0.72% and +0.52%, COMP's supply change
 within -0.33 and +0.20 uA, and COMP at 27 C within -1.32 and +0.64 uA (the
