@@ -1,10 +1,6 @@
 """Bias benches on stand-in cells whose currents are known."""
 
 import os
-import re
-import shutil
-import subprocess
-import tempfile
 
 import pytest
 
@@ -44,27 +40,18 @@ def run_bench(bench, cell_text, corner, temp):
     return spice.run(f"{title}\n{cell_text}{body}", corner, temp=temp)
 
 
-def values(text, name):
-    return [float(line.split("=")[1]) for line in text if line.startswith(name + " ")]
+def values(found, name):
+    return [value for key, value in found if key == name]
 
 
 def run_bench_lines(bench, cell_text, corner, temp):
-    """Every printed figure line of a run, in order, as spice.run keeps only the last of each name."""
+    """Every figure a run prints, in order, as spice.run keeps only the last of each name."""
     with open(os.path.join(REPO, "benches", bench + ".sp")) as handle:
         title, _, body = handle.read().partition("\n")
-    deck = f"{title}\n{spice.header(corner, temp)}{cell_text}{body}"
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(deck)
-        shutil.copy(os.path.join(spice.NGSPICE, ".spiceinit"), folder)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    assert not [line for line in log.splitlines() if spice.FAILURE.match(line)], log[-2000:]
-    lines = [line.strip() for line in result.stdout.splitlines() if re.match(r"^\w+ = \S+$", line.strip())]
-    print("\n".join(lines))
-    return lines
+    print(f"running {bench} on a stand-in cell at {corner}, {temp} C")
+    found = spice.figure_lines(spice.log_of(f"{title}\n{cell_text}{body}", corner, temp=temp, timeout=300))
+    print("\n".join(f"{name} = {value:g}" for name, value in found))
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -219,5 +206,5 @@ def test_branch_share_against_diode():
 
 def test_startup_without_pg_fails():
     cell = startup_cell().replace("VPG PG X", "VPG PGX X")
-    with pytest.raises(AssertionError):
+    with pytest.raises(spice.SpiceError):
         run_bench_lines("bias_startup", cell, "tt", 27)

@@ -79,9 +79,9 @@ def header(corner, temp=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def figures_of(text):
-    """The `name = value` lines of an ngspice log, as floats."""
-    found = {}
+def figure_lines(text):
+    """The `name = value` lines of an ngspice log, in order, as (name, float) pairs."""
+    found = []
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
@@ -93,16 +93,21 @@ def figures_of(text):
             raise SpiceError(f"figure {name} is not a number: {word!r}") from None
         if not math.isfinite(value):
             raise SpiceError(f"figure {name} is not finite: {word!r}")
-        found[name] = value
+        found.append((name, value))
     return found
 
 
-def run(deck_text, corner, temp=None, expect=(), timeout=900, keep=None):
-    """Figures that a deck prints at a corner.
+def figures_of(text):
+    """The `name = value` lines of an ngspice log, as floats, the last of each name."""
+    return dict(figure_lines(text))
+
+
+def log_of(deck_text, corner, temp=None, timeout=900, keep=None):
+    """What a deck prints at a corner, once ngspice has exited cleanly and reported no error.
 
     The deck's first line is its title. The corner's libraries, `vdd` and
-    temperature are placed after it. `expect` names figures that must be
-    printed. `keep` names a folder that receives a copy of the deck and log.
+    temperature are placed after it. `keep` names a folder that receives a
+    copy of the deck and log.
     """
     if not isinstance(deck_text, str) or not deck_text.strip():
         raise SpiceError("empty deck")
@@ -145,7 +150,17 @@ def run(deck_text, corner, temp=None, expect=(), timeout=900, keep=None):
     faults = [line.strip() for line in log.splitlines() if FAILURE.match(line)]
     if faults:
         raise SpiceError(f"ngspice reported an error at corner {corner}: {faults[0]}\n{tail}")
-    figures = figures_of(result.stdout)
+    return result.stdout
+
+
+def run(deck_text, corner, temp=None, expect=(), timeout=900, keep=None):
+    """Figures that a deck prints at a corner, as `log_of` runs it.
+
+    `expect` names figures that must be printed.
+    """
+    output = log_of(deck_text, corner, temp, timeout, keep)
+    tail = "\n".join(output.strip().splitlines()[-15:])
+    figures = figures_of(output)
     if not figures:
         raise SpiceError(f"ngspice printed no figure at corner {corner}:\n{tail}")
     missing = [name for name in expect if name not in figures]
