@@ -839,7 +839,8 @@ cap_cmim of 0.2 pF from NG to X, bottom plates on NG, keep the loop steady.
 The R1 to core resistor ratio is set for the zero-TC figure, the tap
 reference times an rppd resistance, not for a flat current. The slope is the
 tap current times the rppd output resistor, so a flat product gives a flat
-slope, and the current itself then falls by about 1% from -40 C to 85 C.
+slope, and the current itself then falls by about 1% from 27 C to 85 C
+(0.152 uA of 15.34 uA at the typical corner, in the hand checks below).
 
 The supply must stay above about 1.25 V. At the slow corner and -40 C the
 stage and tap references of the extracted cell hold within 1% of their
